@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# post.py : figures of the LNA testbenches
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from rfmeasure import noise, powerup, stability, touchstone, twotone
+from rfmeasure.spectrum import sample_window
+from rfmeasure.wrdata import column, read_table
+
+F0           = 2.44e9
+GRID_START   = 0.1e9
+GRID_STOP    = 10e9
+GRID_POINTS  = 991
+BAND_START   = 2.400e9
+BAND_STOP    = 2.484e9
+BAND_POINTS  = 22
+
+
+def bench_file(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR") or os.getcwd(), name)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def sparam(options):
+    frequency, s = touchstone.read_s2p(bench_file("lna.s2p"), GRID_START, GRID_STOP, GRID_POINTS)
+    k_min, delta_max = stability.worst_stability(frequency, s, GRID_START, GRID_STOP)
+
+    # The 10 MHz grid misses 2.484 GHz, so the band has a 4 MHz grid of its own
+    band, s_band = touchstone.read_s2p(bench_file("band.s2p"), BAND_START, BAND_STOP, BAND_POINTS)
+    return {
+        "s21_db":     stability.s21_db(frequency, s, F0),
+        "s11_max_db": stability.s11_max_db(band, s_band, min_points=BAND_POINTS),
+        "k_min":      k_min,
+        "delta_max":  delta_max,
+    }
+
+
+def noise_figure(options):
+    table = read_table(bench_file("noise.txt"), "frequency")
+    inoise = column(table, "inoise_spectrum")
+    return {"nf_db": noise.noise_figure_db(table["frequency"], inoise, F0)}
+
+
+def two_tone(options):
+    table = read_table(bench_file("twotone.txt"), "time")
+    time = table["time"]
+    result = twotone.iip3(time, column(table, "v(rfout)"), options.f1, options.f2,
+                          options.pin, options.tstart, options.tstop)
+    core = np.mean(column(table, options.core)[sample_window(time, options.tstart, options.tstop)])
+    return {
+        "iip3_dbm":   result.iip3_dbm,
+        "p_fund_dbm": result.p_fund_dbm,
+        "p_im3_dbm":  result.p_im3_dbm,
+        "core_ma":    abs(core) * 1e3,
+    }
+
+
+def power_up(options):
+    table = read_table(bench_file("powerup.txt"), "time")
+    result = powerup.powerup(
+        table["time"], column(table, "v(vdd)"), column(table, "i(vsup)"),
+        column(table, "v(rfout)"), column(table, options.core),
+        options.quiet_start, options.quiet_stop, options.tone_start, options.tone_stop,
+        options.freq, options.amplitude)
+    return result._asdict()
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(
+        prog="python3 -m rfmeasure.post",
+        description="Prints the figures of one LNA testbench as 'name = value' lines. "
+                    "Files are read from $SIGNOFF_DIR, or from the current folder when it is unset. "
+                    "Times are in s, frequencies in Hz.")
+    benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    benches.add_parser(
+        "sparam", help="lna.s2p and band.s2p: s21_db at 2.44 GHz, s11_max_db, k_min, delta_max",
+        description="Reads lna.s2p (0.1 to 10 GHz, 991 points) and band.s2p (2.400 to 2.484 GHz, 22 points).")
+
+    benches.add_parser(
+        "noise", help="noise.txt: nf_db at 2.44 GHz",
+        description="Reads noise.txt (frequency, inoise_spectrum).")
+
+    tone = benches.add_parser(
+        "twotone", help="twotone.txt: iip3_dbm, p_fund_dbm, p_im3_dbm, core_ma",
+        description="Reads twotone.txt (time, v(rfout) and the core current). "
+                    "The window must hold whole beat periods at 40 or more samples a cycle of the higher tone.")
+    tone.add_argument("--f1", type=float, required=True, help="first tone frequency, Hz")
+    tone.add_argument("--f2", type=float, required=True, help="second tone frequency, Hz")
+    tone.add_argument("--pin", type=float, required=True, help="available power of each tone, dBm")
+    tone.add_argument("--tstart", type=float, required=True, help="FFT window start, s")
+    tone.add_argument("--tstop", type=float, required=True, help="FFT window stop, s")
+    tone.add_argument("--core", default="core_i",
+                      help="core current column (default core_i), A, whose mean magnitude is core_ma")
+
+    start = benches.add_parser(
+        "powerup", help="powerup.txt: gain_db, power_mw, settle_us, points_per_cycle",
+        description="Reads powerup.txt (time, v(vdd), i(vsup), v(rfout) and the core current). "
+                    "Settling and power come from the quiet window, whose last half must be settled. "
+                    "The tone window must hold whole cycles at 40 or more samples a cycle.")
+    start.add_argument("--quiet-start", type=float, required=True, help="quiet window start, s")
+    start.add_argument("--quiet-stop", type=float, required=True, help="quiet window stop, s")
+    start.add_argument("--tone-start", type=float, required=True, help="tone FFT window start, s")
+    start.add_argument("--tone-stop", type=float, required=True, help="tone FFT window stop, s")
+    start.add_argument("--freq", type=float, required=True, help="tone frequency, Hz")
+    start.add_argument("--amplitude", type=float, required=True,
+                       help="open-circuit amplitude of the tone source, V peak")
+    start.add_argument("--core", default="core_i", help="core current column (default core_i), A")
+    return top
+
+
+BENCHES = {"sparam": sparam, "noise": noise_figure, "twotone": two_tone, "powerup": power_up}
+
+
+def main(arguments=None):
+    options = parser().parse_args(arguments)
+    try:
+        figures = BENCHES[options.bench](options)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is {value}")
+    except Exception as error:
+        print(f"post {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
