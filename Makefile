@@ -7,7 +7,7 @@ CONFIG  := signoff/lna.toml
 TYPICAL := tt_027C_1v80
 BENCHES := sparam noise twotone drift powerup
 
-.PHONY: all typical check test signoff sweep clean
+.PHONY: all typical check test signoff sweep crossings clean
 
 all: typical
 
@@ -39,6 +39,9 @@ signoff:
 
 sweep:
 	$(PYTHON) sweep/source_sweep.py
+
+crossings:
+	$(PYTHON) crossings/run_crossings.py
 
 clean:
 	rm -rf build

@@ -107,7 +107,7 @@ def parser():
                       help="core current column (default core_i), A, whose mean magnitude is core_ma")
 
     start = benches.add_parser(
-        "powerup", help="powerup.txt: gain_db, power_mw, settle_us, points_per_cycle",
+        "powerup", help="powerup.txt: gain_db, power_mw, settle_us, core_ma, points_per_cycle",
         description="Reads powerup.txt (time, v(vdd), i(vsup), v(rfout) and the core current). "
                     "Settling and power come from the quiet window, whose last half must be settled. "
                     "The tone window must hold whole cycles at 40 or more samples a cycle.")

@@ -17,6 +17,7 @@ class PowerUp(NamedTuple):
     gain_db: float
     power_mw: float
     settle_us: float
+    core_ma: float
     points_per_cycle: float
 
 
@@ -103,4 +104,5 @@ def powerup(time, vdd, isup, vout, core, quiet_start, quiet_stop,
     gain, points = tone_gain(time, vout, tone_start, tone_stop, frequency, source_amplitude)
     power = supply_power(time, vdd, isup, quiet_start, quiet_stop)
     settle = settle_time(time, vdd, core, quiet_start, quiet_stop)
-    return PowerUp(gain, power * 1e3, settle * 1e6, points)
+    final = abs(time_mean(time, core, _check_quiet(time, quiet_start, quiet_stop), quiet_stop))
+    return PowerUp(gain, power * 1e3, settle * 1e6, final * 1e3, points)

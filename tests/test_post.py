@@ -180,7 +180,7 @@ POWERUP = ["powerup", "--quiet-start", "4e-6", "--quiet-stop", "10e-6", "--tone-
 def test_powerup_figures(root, bench, elsewhere, write_wrdata):
     test_powerup.run(write_wrdata, bench)
     result = figures(post(root, POWERUP, bench, elsewhere))
-    assert list(result) == ["gain_db", "power_mw", "settle_us", "points_per_cycle"]
+    assert list(result) == ["gain_db", "power_mw", "settle_us", "core_ma", "points_per_cycle"]
     assert result["gain_db"] == pytest.approx(13.9794, abs=1e-3)
     assert result["power_mw"] == pytest.approx(9.72, abs=1e-3)
     assert result["settle_us"] == pytest.approx(test_powerup.SETTLE_US, abs=0.005)

@@ -60,6 +60,7 @@ def test_hand_values(write_wrdata, tmp_path):
     assert result.settle_us == pytest.approx(SETTLE_US, abs=0.005)
     assert result.power_mw == pytest.approx(9.72, abs=1e-3)
     assert result.gain_db == pytest.approx(13.9794, abs=1e-3)
+    assert result.core_ma == pytest.approx(5.0, abs=1e-3)
     assert result.points_per_cycle == pytest.approx(5000 / 122, rel=1e-9)
 
 
