@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/lna.toml
 TYPICAL := tt_027C_1v80
-BENCHES := sparam noise twotone drift powerup
+BENCHES := sparam noise twotone drift powerup bias_start
 
-.PHONY: all typical check test signoff sweep crossings clean
+.PHONY: all typical check test signoff sweep crossings cputime clean
 
 all: typical
 
@@ -42,6 +42,9 @@ sweep:
 
 crossings:
 	$(PYTHON) crossings/run_crossings.py
+
+cputime:
+	$(PYTHON) runs/bench_cpu.py
 
 clean:
 	rm -rf build

@@ -4,8 +4,7 @@ cgm_bias start-up bench
 * ----------------------------------------------------------------------------
 
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuit/cgm_bias.spice
+.include ../circuit/cgm_bias.spice
 
 * ----------------------------------------------------------------------------
 * Supply and load

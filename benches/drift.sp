@@ -1,4 +1,7 @@
-* drift : S21 at 2.44 GHz over supply and temperature, with headroom
+LNA drift bench
+* ----------------------------------------------------------------------------
+* drift.sp : S21 over supply and temperature, with headroom
+* ----------------------------------------------------------------------------
 
 .include ../circuit/lna.spice
 .include ../circuit/coil.spice

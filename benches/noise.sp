@@ -1,4 +1,7 @@
-* noise : noise figure of the LNA at 2.44 GHz, source at 290 K
+LNA noise figure bench
+* ----------------------------------------------------------------------------
+* noise.sp : noise figure at 2.44 GHz, source at 290 K
+* ----------------------------------------------------------------------------
 
 .include ../circuit/lna.spice
 .include ../circuit/coil.spice

@@ -1,4 +1,7 @@
-* powerup : LNA from a 0 V supply, then a -30 dBm tone
+LNA power-up bench
+* ----------------------------------------------------------------------------
+* powerup.sp : start from a 0 V supply, then a tone
+* ----------------------------------------------------------------------------
 
 .include ../circuit/lna.spice
 .include ../circuit/coil.spice

@@ -1,4 +1,7 @@
-* sparam : two-port S-parameters of the LNA, 0.1 to 10 GHz
+LNA S-parameter bench
+* ----------------------------------------------------------------------------
+* sparam.sp : two-port S-parameters, 0.1 to 10 GHz
+* ----------------------------------------------------------------------------
 
 .include ../circuit/lna.spice
 .include ../circuit/coil.spice

@@ -1,4 +1,7 @@
-* twotone : input IP3 of the LNA from two -30 dBm tones
+LNA two-tone bench
+* ----------------------------------------------------------------------------
+* twotone.sp : input IP3 from two -30 dBm tones
+* ----------------------------------------------------------------------------
 
 .include ../circuit/lna.spice
 .include ../circuit/coil.spice
@@ -7,6 +10,7 @@
 * tones
 * -30 dBm available from 50 ohm is 20 mV open-circuit amplitude, each tone.
 .param tone_amplitude=0.02
+.options reltol=1e-4 vntol=1e-8 abstol=1e-13
 
 * supply, 1 nH and 0.5 ohm of wiring
 vsup  vsrc 0 dc {vdd}

@@ -62,7 +62,7 @@ TIMEOUT       = 600
 
 SWEEP_DIR     = ROOT / "sweep"
 CIRCUIT_DIR   = ROOT / "circuit"
-RUN_DIR       = Path("/tmp/sweep/points")
+RUN_DIR       = ROOT / "build" / "sweep"
 TABLE         = ROOT / "doc" / "source_sweep.csv"
 PLOT          = ROOT / "doc" / "plots" / "source_sweep.png"
 DECKS         = ("source_drive.sp", "source_ports.sp")
@@ -177,7 +177,7 @@ def prepare(point, lna_text, coil, bias):
 def simulate(job):
     folder, deck = job
     log = folder / (Path(deck).stem + ".log")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(RUN_DIR))
     with open(log, "w") as stream:
         try:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream,
@@ -462,6 +462,11 @@ def main(arguments=None):
 
         if RUN_DIR.exists():
             shutil.rmtree(RUN_DIR)
+
+        # The kit's start-up file sets ngbehavior=hsa, without which nf and w
+        # are read differently and every device is sized wrong.
+        RUN_DIR.mkdir(parents=True)
+        shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit", RUN_DIR / ".spiceinit")
         folders = [prepare(point, lna_text, coil, bias) for point in points]
         run_all(folders)
 

@@ -6,3 +6,6 @@ drain-induced barrier lowering of the L = 0.15 pair moved Iref from 218 to
 281 uA between 1.62 and 1.98 V at tt. Both drains of the pair are now held
 by L = 1 cascodes biased from vcas, and the PMOS mirror uses L = 2, which
 brings the change down to 1.3 %.
+
+The figures are from block runs of benches/bias_start.sp in plain ngspice
+during the design, not from a run of the project's benches.
