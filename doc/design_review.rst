@@ -39,9 +39,9 @@ the schematic unless another run is named.
        source forces time points in the tone window, and the post refuses a
        raw step over a 40th of a cycle before it splines the window onto a
        uniform grid.
-     - powerup gain within 0.05 dB of sparam S21 at all five corners.
-       Moving the tone was not run; the quiet window ends before the tone
-       in every case.
+     - goal powerup_gain_error_db: 0.007 dB at typical. The gain is within
+       0.05 dB of S21 at all five corners. Moving the tone was not run; the
+       quiet window ends before the tone in every case.
    * - DR3
      - A log grid misses the band, and a Touchstone file cut at a line
        boundary still reads.
@@ -109,7 +109,7 @@ the schematic unless another run is named.
      - minor
      - Coarse start-up steps in powerup, and the CPU time of each bench in
        runs/bench_cpu.md.
-     - make cputime: 92 CPU seconds over every bench on the schematic. The
+     - make cputime: 90 CPU seconds over every bench on the schematic. The
        extracted core is not drawn yet.
    * - SR1
      - Fast transistors with high resistors at -40 C give the least core
