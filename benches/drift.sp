@@ -48,7 +48,7 @@ foreach celsius -40 27 105
   end
 end
 
-* reference point 1.80 V, 27 C, fourth of the table
+* reference point 1.80 V, 27 C, entry 4 counting from 0
 let s21_typical = s21_table[4]
 let s21_drift_db = vecmax(abs(s21_table - s21_typical))
 let s21_low_db = vecmin(s21_table)

@@ -34,6 +34,8 @@ rgrid grid 0 1k
 .control
 set num_threads=1
 tran 10n 15.035u 0 20n
+
+* core current, from the drop across the drain coil's 3.8327 ohm
 let core_i = (v(vdd) - v(xdut.xld.mid)) / 3.8327
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@
 .subckt cascode_core rfg deg drain tap vcas vss
 
 * input and cascode devices
-* 120 fingers of 4 um, so Cgs near 0.55 pF keeps the gate coil (and its loss) small
+* 120 fingers of 4 um, wide so the gate coil (and its loss) stays small
 xm1 mid  rfg  deg vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38
 * same array as M1, so both share one finger pitch and the replica pattern
 xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38

@@ -16,8 +16,8 @@ xm2c    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad
 xm2d    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ unit of xm1, 4 of 4
 xrset   source2 vss   vss         sky130_fd_pr__res_high_po w=2.85 l=10.95                                          $ l trimmed for 250 uA, wide for a small head
 
-* The L = 0.15 pair has a poor output resistance, so both drains are held by
-* cascodes. Without them Iref moves by about 25 % between 1.62 and 1.98 V.
+* Both drains of the pair are held by cascodes, so that Iref does not follow
+* vdd through the pair's output conductance.
 xmc1    nbias   vcas  drain1  vss sky130_fd_pr__nfet_01v8 w=10   l=1    nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16  $ long for gain, weak inversion
 xmc2a   pbias   vcas  drain2  vss sky130_fd_pr__nfet_01v8 w=10   l=1    nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16  $ copy of xmc1, 1 of 4
 xmc2b   pbias   vcas  drain2  vss sky130_fd_pr__nfet_01v8 w=10   l=1    nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16  $ copy of xmc1, 2 of 4

@@ -9,7 +9,7 @@ xmr1 mid  iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 
 xmr2 iref vcas mid vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * bias choke
-* about 20 kohm, so its noise share stays near 0.01 and above 10 kohm at the low corner
+* about 20 kohm, so its noise share stays near 0.014 and above 10 kohm at the low corner
 xrchoke iref rfg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * input coupling

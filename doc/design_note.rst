@@ -90,8 +90,9 @@ or about 0.07 dB at typical.
 3. Compromise source match
 --------------------------
 
-The source impedance is chosen as in Fairbanks and Larson (sections II-A
-and II-D), by SFDR = 2/3 (IIP3 - MDS) with MDS = -174 dBm/Hz + NF +
+The source impedance is chosen as in J. S. Fairbanks and L. E. Larson,
+"A 5 GHz Low-Power, High-Linearity Low-Noise Amplifier in a Digital
+0.35 um CMOS Process" (sections II-A and II-D), by SFDR = 2/3 (IIP3 - MDS) with MDS = -174 dBm/Hz + NF +
 10 log10(20 MHz), under unconditional stability. ``make sweep`` presents
 source impedances R + jX from 15 to 200 ohm and -40 to +40 ohm at 2.44 GHz
 to the amplifier, retunes the gate coil at each point (Lg' = Lg - X/omega)

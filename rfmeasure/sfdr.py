@@ -10,7 +10,9 @@ THERMAL_FLOOR_DBM_HZ = -174.0
 CHANNEL_BANDWIDTH    = 20e6
 
 
-# Fairbanks and Larson, section II-A, equations (1) and (2)
+# J. S. Fairbanks and L. E. Larson, "A 5 GHz Low-Power, High-Linearity
+# Low-Noise Amplifier in a Digital 0.35 um CMOS Process", section II-A,
+# equations (1) and (2)
 def mds_dbm(nf_db, bandwidth=CHANNEL_BANDWIDTH):
     if not bandwidth > 0:
         raise MeasureError(f"bandwidth {bandwidth} Hz is not positive")

@@ -68,6 +68,17 @@ the worst crossing for IIP3.
 | Start-up | at most 10 us | 1.04 us | 1.43 us | ss_105C_1v62 |
 | Supply power | at most 12 mW | 9.58 mW | | tt_027C_1v80 |
 
+The project adds rows of its own to the same run, with bounds that are the
+design's rather than the specification's.
+
+| Row | Bound | Typical | Worst | Worst corner |
+|---|---|---|---|---|
+| Reference after a 1 ms ramp or a dip to 0.6 V | at least 125 uA | 252 uA | 182 uA | ss_n40C_1v62 |
+| M1 margin over saturation | at least 50 mV | 234 mV | 74 mV | ss_n40C_1v62_low |
+| Mr2 margin over saturation | at least 50 mV | 414 mV | 313 mV | ff_n40C_1v98 |
+| S21, bench supply against a stiff rail | at most 0.3 dB | 0.19 dB | | tt_027C_1v80 |
+| Power-up gain against S21 | at most 0.3 dB | 0.007 dB | | tt_027C_1v80 |
+
 The model rows (model S21 agreement and SFDR on the model) are not built
 yet. They, the drawn core and the rest of the work still open are listed in
 signoff/pending, which every CI run prints.
