@@ -109,8 +109,9 @@ the schematic unless another run is named.
      - minor
      - Coarse start-up steps in powerup, and the CPU time of each bench in
        runs/bench_cpu.md.
-     - make cputime: 90 CPU seconds over every bench on the schematic. The
-       extracted core is not drawn yet.
+     - make cputime: 90 CPU seconds over every bench on the schematic.
+       .ci/run from a clean clone took 31 s and 134 CPU seconds, pytest
+       included. The extracted core is not drawn yet.
    * - SR1
      - Fast transistors with high resistors at -40 C give the least core
        current (2.2 mA estimated) and IIP3 near -19 dBm.
