@@ -44,11 +44,16 @@ def _check_quiet(time, quiet_start, quiet_stop):
     return quiet_stop - (quiet_stop - quiet_start) / 2
 
 
+def quiet_mean(time, values, quiet_start, quiet_stop):
+    # Settled value, over the last half of the quiet window
+    return time_mean(time, values, _check_quiet(time, quiet_start, quiet_stop), quiet_stop)
+
+
 def settle_time(time, vdd, core, quiet_start, quiet_stop):
     final_start = _check_quiet(time, quiet_start, quiet_stop)
 
     # Supply at 90 %
-    vdd_final = time_mean(time, vdd, final_start, quiet_stop)
+    vdd_final = quiet_mean(time, vdd, quiet_start, quiet_stop)
     if not vdd_final > 0:
         raise MeasureError(f"final supply {vdd_final:.4g} V is not positive")
     supply_excess = vdd - SUPPLY_LEVEL * vdd_final
@@ -58,7 +63,7 @@ def settle_time(time, vdd, core, quiet_start, quiet_stop):
     supply_time = _crossing(time, supply_excess, first_above)
 
     # Core current inside 1 %
-    core_final = time_mean(time, core, final_start, quiet_stop)
+    core_final = quiet_mean(time, core, quiet_start, quiet_stop)
     if core_final == 0:
         raise MeasureError("final core current is zero")
     core_excess = np.abs(core - core_final) - CORE_BAND * abs(core_final)
@@ -79,10 +84,8 @@ def settle_time(time, vdd, core, quiet_start, quiet_stop):
 
 
 def supply_power(time, vdd, isup, quiet_start, quiet_stop):
-    final_start = _check_quiet(time, quiet_start, quiet_stop)
-
     # ngspice counts a sourcing supply's current as negative
-    power = time_mean(time, -vdd * isup, final_start, quiet_stop)
+    power = quiet_mean(time, -vdd * isup, quiet_start, quiet_stop)
     if not power > 0:
         raise MeasureError(f"supply power {power:.4g} W is not positive, check the sign of i(vsup)")
     return power
@@ -104,5 +107,5 @@ def powerup(time, vdd, isup, vout, core, quiet_start, quiet_stop,
     gain, points = tone_gain(time, vout, tone_start, tone_stop, frequency, source_amplitude)
     power = supply_power(time, vdd, isup, quiet_start, quiet_stop)
     settle = settle_time(time, vdd, core, quiet_start, quiet_stop)
-    final = abs(time_mean(time, core, _check_quiet(time, quiet_start, quiet_stop), quiet_stop))
-    return PowerUp(gain, power * 1e3, settle * 1e6, final * 1e3, points)
+    core_final = abs(quiet_mean(time, core, quiet_start, quiet_stop))
+    return PowerUp(gain, power * 1e3, settle * 1e6, core_final * 1e3, points)
