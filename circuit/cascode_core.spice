@@ -12,8 +12,13 @@ xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=120 ad=69.6 as=70
 
 * output tap
 * C1 in series with C2 tunes 2 nH to 2.47 GHz, loaded Q near 3, and maps
-* 50 ohm to about 150 ohm at the drain
-xc1 drain tap sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xc2 tap   vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
+* 50 ohm to about 150 ohm at the drain. Units stay within the 30 um that
+* the kit's MIM generator draws, and each names its top plate first, so
+* C1's bottom plate sits on the tap and C2's on vss.
+xc1a drain tap sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xc1b drain tap sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xc1c drain tap sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xc2a tap   vss sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46
+xc2b tap   vss sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46
 
 .ends cascode_core

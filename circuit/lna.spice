@@ -12,4 +12,12 @@ xld drain vdd   coil l=2n
 xcore rfac deg drain rfout iref vdd vss lna_core
 xbias vdd iref vss cgm_bias
 
+* estimated wiring from the core's pins to the coils and the output pad
+* The drawn core's own wiring comes from its extraction, so only these
+* runs outside it are estimated here.
+cwire_rfac  rfac  vss 20f
+cwire_deg   deg   vss 30f
+cwire_drain drain vss 30f
+cwire_tap   rfout vss 20f
+
 .ends lna

@@ -8,11 +8,4 @@ xcore    rfg deg drain tap vcas vss cascode_core
 xreplica iref rfac rfg vcas vss     replica_bias
 xcascode vdd vcas vss               cascode_bias
 
-* estimated wiring
-* Schematic only: the extraction replaces these once the core is drawn.
-cwire_rfg   rfg   vss 20f
-cwire_deg   deg   vss 30f
-cwire_drain drain vss 30f
-cwire_tap   tap   vss 20f
-
 .ends lna_core

@@ -13,7 +13,11 @@ xmr2 iref vcas mid vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 
 xrchoke iref rfg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * input coupling
-* 5 pF is -j13 ohm at 2.44 GHz, small against the gate network
-xcc rfac rfg sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5 pF is -j13 ohm at 2.44 GHz, small against the gate network. The
+* bottom plates sit on rfac, so their substrate capacitance loads the coil
+* side rather than M1's gate.
+xcc1 rfg rfac sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc2 rfg rfac sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc3 rfg rfac sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 .ends replica_bias
