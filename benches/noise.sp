@@ -5,6 +5,7 @@ LNA noise figure bench
 
 .include ../circuit/lna.spice
 .include ../circuit/coil.spice
+.include ../circuit/cgm_bias.spice
 .param vdd=1.8
 
 * supply, 1 nH and 0.5 ohm of wiring

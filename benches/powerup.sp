@@ -5,6 +5,7 @@ LNA power-up bench
 
 .include ../circuit/lna.spice
 .include ../circuit/coil.spice
+.include ../circuit/cgm_bias.spice
 .param vdd=1.8
 
 * timing

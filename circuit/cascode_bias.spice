@@ -4,9 +4,9 @@
 
 .subckt cascode_bias vdd vcas vss
 
-* divider, about 0.62 of vdd at 30 uA
-xr1 vdd  vcas vss sky130_fd_pr__res_high_po w=0.35 l=23.5
-xr2 vcas vss  vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+* divider, about 0.65 of vdd at 28 uA
+xr1 vdd  vcas vss sky130_fd_pr__res_high_po w=0.35 l=21.66
+xr2 vcas vss  vss sky130_fd_pr__res_high_po w=0.35 l=40.74
 
 * cascode gate bypass, 11 pF
 xcb1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

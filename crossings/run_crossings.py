@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "crossings/crossings.toml"
 RECORD  = ROOT / "runs" / "crossings.md"
-BENCHES = ["sparam", "noise", "twotone", "powerup", "bias_start"]
+BENCHES = ["sparam", "noise", "twotone", "drift", "powerup", "bias_start"]
 CORES   = 3
 
 # figures recorded, by bench
@@ -19,6 +19,7 @@ SHOWN = {
     "sparam":     ["s21_db", "s11_max_db", "k_min", "delta_max"],
     "noise":      ["nf_db"],
     "twotone":    ["iip3_dbm", "core_ma"],
+    "drift":      ["m1_margin_mv", "mr2_margin_mv", "m1_margin_worst_mv", "mr2_margin_worst_mv"],
     "powerup":    ["gain_db", "settle_us", "power_mw"],
     "bias_start": ["iref_fast_ua", "iref_slow_ua", "iref_dip_ua"],
 }
