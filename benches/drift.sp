@@ -17,15 +17,16 @@ lsup  vsw  vdd 1n
 * as lna. signoff maps a probe of a core net onto the extracted core only
 * where the deck instantiates the core itself, and the sense fingers below
 * probe inner nets of the core. Keep these lines equal to lna.spice.
-xlg   rfin  rfac  coil l=7n
-xls   deg   0     coil l=0.4n
-xld   drain vdd   coil l=2n
+xlg   rfin     rfac  coil l=6n
+xls   coil_deg 0     coil l=0.41n
+xld   drain    vdd   coil l=2n
 xcore rfac deg drain rfout iref vdd 0 lna_core
 xbias vdd iref 0 cgm_bias
 cwire_rfac  rfac  0 20f
 cwire_deg   deg   0 30f
 cwire_drain drain 0 30f
 cwire_tap   rfout 0 20f
+lwire_deg   deg   coil_deg 0.04n
 
 * ports, 50 ohm
 vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50
