@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL    := tt_027C_1v80
 BENCHES    := sparam noise twotone drift powerup bias_start
 
-.PHONY: all typical check test signoff sweep crossings cputime layout layout-plot clean
+.PHONY: all typical check test signoff sweep crossings cputime gate-path layout layout-plot clean
 
 all: typical
 
@@ -64,6 +64,9 @@ crossings: layout
 
 cputime: layout
 	$(PYTHON) runs/bench_cpu.py
+
+gate-path: layout
+	$(PYTHON) runs/gate_path.py
 
 clean:
 	rm -rf build

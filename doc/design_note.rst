@@ -7,19 +7,25 @@ nahant-front design note
 The amplifier is a cascode common-source stage with inductive source
 degeneration for the 2.400 to 2.484 GHz WLAN band. M1 and M2 are
 nfet_01v8 devices of 480/0.15 um, each 120 fingers of 4 um. The gate coil
-Lg (7 nH) and the degeneration coil Ls (0.4 nH) resonate the input with
-M1's gate capacitance at 2.44 GHz, and gm Ls / Cgs together with the coil
-losses gives the input its 50 ohm real part. The drain coil Ld (2 nH)
-resonates with C1 in series with C2 and the drain capacitance at
-2.47 GHz. The tap between C1 (4.0 pF) and C2 (2.8 pF) maps the 50 ohm load
-to about 150 ohm at the drain and sets a loaded Q near 3.2.
+Lg (6 nH) and the degeneration coil Ls (0.41 nH, plus about 0.04 nH of the
+core's own deg wiring) resonate the input with M1's gate capacitance at
+2.44 GHz, and gm Ls / Cgs together with the coil losses gives the input
+its 50 ohm real part. The drain coil Ld (2 nH) resonates with C1 in series
+with C2 and the drain capacitance near 2.47 GHz. The tap between C1
+(3.1 pF) and C2 (2.2 pF) maps the 50 ohm load to about 150 ohm at the
+drain and sets a loaded Q near 3. A snubber of 100 ohm and 0.2 pF from the
+drain to vss keeps the stage unconditionally stable above the band.
 
 A constant-gm beta multiplier (cgm_bias) sources 250 uA into a replica of
 the input stage, Mr2 over Mr1, each 6 of the core's 120 fingers. The
 replica's gate voltage reaches M1 through a 20 kohm res_high_po choke, and
-a 5 pF MIM capacitor couples the gate coil to M1. A res_high_po divider
-holds the cascode gate at 0.62 of vdd, bypassed by 10 pF. The drain coil
+a 5.1 pF MIM capacitor couples the gate coil to M1. A res_high_po divider
+holds the cascode gate at 0.65 of vdd, bypassed by 11 pF. The drain coil
 returns through 100 pF of MIM (Cret) inside the core.
+
+The capacitor values above are those of the schematic. The core is drawn
+(section 4), and every figure below is from ``signoff run
+signoff/lna.toml`` with the core extracted, unless another run is named.
 
 2. Choices
 ----------
@@ -42,26 +48,31 @@ has more gate capacitance and needs less gate inductance, and so less loss.
 The current density is 10.4 uA/um at typical and 7.7 uA/um at
 ss_n40C_1v62. IIP3 is judged by the twotone bench rather than by the
 density alone, because the source degeneration and the input match set it
-here. The bench finds at least -7.9 dBm at every corner and crossing.
+here. The bench finds -4.7 dBm at the worst corner (ss_n40C_1v62_low) and
++0.5 dBm at typical.
 
 2.3 Supply
 ~~~~~~~~~~
 
 The stage runs from the 1.8 V rail. The drain sits at the supply through
 Ld, so the stack's headroom is set by the cascode gate, which the divider
-holds at 0.62 of vdd. One ratio leaves 74 mV of margin over saturation for
-M1 at its worst corner (ss_n40C_1v62_low) and 313 mV for the replica
-cascode at ff_n40C_1v98. The supply power is 9.58 mW at typical against the
-specification's 12 mW.
+holds at 0.65 of vdd. The ratio is centred between M1's margin over
+saturation when slow and cold with low passives and the replica cascode's
+when fast and hot with high passives at 1.98 V. M1 keeps 113 mV at
+ss_n40C_1v62_low, and 87 mV at the worst point of the drift bench's own
+supply and temperature sweep there. The replica cascode keeps 255 mV at
+ff_n40C_1v98 and 161 mV at the worst point of its sweep, and 113 mV at
+its own worst case (``make crossings``, runs/crossings.md). The supply
+power is 9.57 mW at typical against the specification's 12 mW.
 
 2.4 Coil Q
 ~~~~~~~~~~
 
 Every coil is a lumped model with the specification's Q of 8 at 2.44 GHz,
-and sits outside the drawn core. The series resistance is held at its 2.44 GHz value and makes
-the coil's noise. With Q 8 the gate coil contributes about 0.3 to the noise
-factor, so the budget of 5 dB is met with room (1.97 dB at typical,
-2.61 dB at ss_105C_1v62).
+and sits outside the drawn core. The series resistance is held at its
+2.44 GHz value and makes the coil's noise. With Q 8 the gate coil
+contributes about 0.3 to the noise factor, so the budget of 5 dB is met
+with room (2.03 dB at typical, 2.76 dB at ss_105C_1v62).
 
 2.5 Bias
 ~~~~~~~~
@@ -80,12 +91,16 @@ once the loop runs.
 2.6 Gate resistance
 ~~~~~~~~~~~~~~~~~~~
 
-The kit's nfet_01v8 model has no gate resistance, so it is estimated and
-not simulated. With 4 um fingers contacted at both ends, 120 fingers,
-L = 0.15 um and a poly sheet resistance of about 48 ohm per square,
-R_g = R_poly W_f / (12 n_f L) = 48 x 4 / (12 x 120 x 0.15) = 0.89 ohm.
-In series with the 50 ohm source it adds about 0.018 to the noise factor,
-or about 0.07 dB at typical.
+The kit's nfet_01v8 model has no gate resistance, and the extraction holds
+capacitance only, so the gate resistance is estimated and not simulated.
+At L = 0.15 um the kit's generator contacts each finger at one end only,
+on alternate sides. With 120 fingers of 4 um and a poly sheet resistance
+of about 48 ohm per square, R_g = R_poly W_f / (3 n_f L) =
+48 x 4 / (3 x 120 x 0.15) = 3.6 ohm. In series with the 50 ohm source it
+adds about 0.07 to the noise factor at 27 C and 0.09 at 105 C. The source
+metal covers a quarter of each finger (section 4), which leaves about
+0.7 ohm of local interconnect in M1's source and adds about 0.015. Together
+they would take the worst NF from 2.76 dB to about 3.0 dB.
 
 3. Compromise source match
 --------------------------
@@ -99,7 +114,9 @@ to the amplifier, retunes the gate coil at each point (Lg' = Lg - X/omega)
 and measures NF, transducer gain, IIP3, SFDR, K and |Delta| at typical.
 The figure below is from that run, and doc/source_sweep.csv holds its
 table. The amplifier's own netlist is used at each point, with the gate coil
-changed in a copy.
+changed in a copy. The sweep runs on the schematic of the core, as tuned
+for its extraction, because the sweep's decks are plain ngspice decks that
+do not read the extracted netlist.
 
 .. image:: plots/source_sweep.png
 
@@ -109,24 +126,89 @@ optimum of each attribute.
 ================================  ==========  =======  ========  ========
 Point (ohm)                       NF (dB)     GT (dB)  IIP3      SFDR (dB)
 ================================  ==========  =======  ========  ========
-50 + j0, chosen                   1.97        15.90    -0.5 dBm  65.68
-70 + j40, lowest NF               1.53        16.02    -0.8 dBm  65.75
-35 + j40, highest GT              1.73        16.54    -0.8 dBm  65.67
-15 - j40, highest IIP3            4.28        14.20    +1.8 dBm  65.64
-200 - j40, highest SFDR           2.51        13.22    +1.4 dBm  66.57
+50 + j0, chosen                   1.87        14.66    +0.2 dBm  66.21
+70 + j40, lowest NF               1.45        14.82    -0.2 dBm  66.24
+35 + j40, highest GT              1.59        15.20    -0.0 dBm  66.25
+15 - j40, highest IIP3            4.10        12.77    +2.4 dBm  66.17
+200 - j40, highest SFDR           2.47        12.11    +1.8 dBm  66.88
 ================================  ==========  =======  ========  ========
 
-SFDR varies by less than 1 dB over the whole grid and rises slowly with R,
-so it does not peak near 50 ohm in this design. Rollett K is 5.5 or more at
-every point, so stability does not bind either. The point 50 + j0 is kept.
-It lies within 0.9 dB of the highest SFDR on the grid, holds the gain
-within 0.7 dB of its peak and the noise figure within 0.5 dB of its
-minimum, and keeps the input matched (S11 below -16.8 dB at every corner).
-Reaching the grid's SFDR peak at 200 - j40 ohm would cost 2.7 dB of gain
-and a 4:1 input match.
+SFDR varies by less than 1 dB over the whole grid (66.13 to 66.88 dB) and
+rises slowly with R, so it does not peak near 50 ohm in this design.
+Rollett K is 8.8 or more at every point, so stability does not bind
+either. The point 50 + j0 is kept. It lies within 0.7 dB of the highest
+SFDR on the grid, holds the gain within 0.6 dB of its peak and the noise
+figure within 0.5 dB of its minimum, and keeps the input matched (S11 of
+-12.2 dB or lower at every corner on the extracted core). Reaching the
+grid's SFDR peak at 200 - j40 ohm would cost 2.6 dB of gain and a 4:1
+input match.
 
-4. Open work
+4. Layout
+---------
+
+The core (lna_core) is drawn in Magic by layout/lna_core.tcl, which places
+the kit's device generators at fixed coordinates and joins them with
+straight metal. ``make layout`` writes build/layout/lna_core.gds. The cell
+measures 366.5 x 278.9 um (0.102 mm2, ``signoff run
+signoff/lna_core.toml``), and the figure below is drawn from that GDS by
+``make layout-plot``.
+
+.. image:: plots/lna_core_layout.png
+
+4.1 Floorplan
+~~~~~~~~~~~~~
+
+The RF pins (rfac, deg, drain and tap) and the supply pins leave on the
+west edge, facing the off-core coils, and iref enters from the south.
+M1's row lies above Cc, with M2's row on top of it and the drain bus, C1
+and C2 above that, so the RF path runs upward through the cell in the
+order of the circuit. Cret (fifty-five 30 um units) fills the north side
+above the vdd bar and sets the cell's width with its eleven columns. The
+choke and the divider stand east of the array, away from the tank, with Cb
+east of them along the south edge, and the snubber sits at the east end of
+the drain bus beside C1. The south-east corner, about 150 x 117 um under
+Cret and east of Cb, is left empty.
+
+M1's source leaves on its own 4 um metal 3 bus to the deg pin and never
+touches a guard ring. From the far fingers the bus runs about 80 um, and
+fed along its length it adds about 0.04 nH in series with Ls. Magic does
+not extract it, so lna.spice carries it as an estimate beside the wire
+capacitances. The path from M2's gates to Cb, about 90 um of metal 4, is
+estimated at 0.15 to 0.2 nH. ``make gate-path`` simulates it with 3.6 ohm
+of gate resistance: K stays at 5.5 or more up to 0.2 nH at typical and
+at ff_n40C_1v98, and falls below 1 only at 0.4 nH (runs/gate_path.md).
+
+4.2 Matching
+~~~~~~~~~~~~
+
+Each transistor row runs dummy, half of the main device (60 fingers),
+dummy, replica (6 fingers), dummy, half of the main device, dummy, so Mr1
+shares M1's centroid and Mr2 shares M2's. Every device of a row keeps the
+4 um finger and its orientation. Each device is its own generator cell
+with its own guard ring, so the gap across a device boundary is about
+2.1 um rather than the 0.48 um finger pitch, and the dummies do less for
+the replica's edges than dummies at the finger pitch would. The mismatch
+run gives an S21 sigma of 0.15 dB.
+
+4.3 What the extraction moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction holds 6.07 pF of wiring capacitance, 4.6 pF of which lies
+between Cret's plates. The rest that matters is across the tap
+capacitors (147 fF from the drain to the tap and 137 fF from the tap to
+vss), across Cc (230 fF), and 28 fF from M1's gate to its drain. The tank
+fell from 2.47 to 2.34 GHz and band S11 rose to -9.0 dB on the first
+extraction, so C1, C2, Lg and Ls were tuned on the extracted core.
+
+The kit's generator draws source and drain metal along the whole finger.
+In M2 every drain stripe then ran beside a source stripe, and the 95 fF
+between them made the drain's conductance negative above 7 GHz (K of
+-1.52 at 10 GHz). The script now covers only the quarter of each finger at
+the end of its strap, which leaves 38 fF (mostly the local interconnect
+stripes), and the drain snubber restores K to 6.7 or more at every corner.
+
+5. Open work
 ------------
 
-The drawn core, its extracted rows, the real-number model and the
-datasheet are not built yet. signoff/pending lists each of them.
+The real-number model and the datasheet are not built yet. signoff/pending
+lists them.

@@ -80,14 +80,16 @@ the schematic unless another run is named.
      - The drawn core had no locked configuration.
      - serious
      - The core's limits are locked and copied.
-     - signoff lock check passes. The core's configuration waits for the
-       drawn core (signoff/pending).
+     - signoff lock check passes. ``signoff run signoff/lna_core.toml``
+       ends in SIGNOFF PASS (DRC, LVS, core_s21 at four corners and the
+       layout fault).
    * - DR9
      - Drift plus three sigma of mismatch exceed 1.5 dB, and the replica
        cascode loses headroom at ff_n40C_1v98.
      - minor
      - The drift bench prints the saturation margins of M1, M2, Mr1 and Mr2
-       at every corner. The divider holds vcas at 0.62 of vdd.
+       at every corner. The divider held vcas at 0.62 of vdd, and holds it
+       at 0.65 since R1.
      - headroom_m1 (worst 74 mV at ss_n40C_1v62_low), headroom_mr2 (worst
        313 mV at ff_n40C_1v98), goal s21_spread_db 0.93 dB.
    * - DR10
@@ -109,9 +111,9 @@ the schematic unless another run is named.
      - minor
      - Coarse start-up steps in powerup, and the CPU time of each bench in
        runs/bench_cpu.md.
-     - make cputime: 90 CPU seconds over every bench on the schematic.
-       .ci/run from a clean clone took 31 s and 134 CPU seconds, pytest
-       included. The extracted core is not drawn yet.
+     - make cputime: 90 CPU seconds over every bench on the schematic of
+       the first circuit, and 1,908 CPU seconds with the core extracted,
+       1,195 of them in powerup (runs/bench_cpu.md).
    * - SR1
      - Fast transistors with high resistors at -40 C give the least core
        current (2.2 mA estimated) and IIP3 near -19 dBm.
@@ -128,7 +130,8 @@ the schematic unless another run is named.
      - Once the core is drawn, the sparam, noise, drift and mismatch rows
        join core_s21 on the extracted core, and the estimated wire loads
        stay in the schematic simulation outside the LVS netlist.
-     - Not built yet (signoff/pending, key lna_core).
+     - Every row of ``signoff run signoff/lna.toml`` runs with lna_core
+       extracted, and the wire estimates stand in lna.spice (R3).
    * - SR3
      - A capacitive start-up path starts the bias on a 1 us ramp and not on
        a 1 ms ramp or after a partial dip.
@@ -139,3 +142,169 @@ the schematic unless another run is named.
        corner.
      - bias_start_slow and bias_start_dip (worst 182 uA at ss_n40C_1v62),
        startup_release (worst 0.47 uA).
+
+2. First circuit and layout plan
+--------------------------------
+
+The first circuit, its waveforms and the layout plan were read again
+before the core was drawn. Figures in this table come from ``signoff run
+signoff/lna.toml`` with lna_core extracted (capacitance only) and cgm_bias
+on its schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With vcas at 0.62 of vdd, M1 had 74 mV over saturation at
+       ss_n40C_1v62_low, where IIP3 was worst (-7.9 dBm), so M1's triode
+       edge set the worst IIP3.
+     - serious
+     - The divider is centred between M1 at ss_n40C_1v62_low and Mr2 at
+       its hot worst case (LR5): 0.648 of vdd, R1 21.66 um and R2 40.74 um
+       of res_high_po, 28 uA. On the schematic, M1's margin there rose
+       from 74 to 117 mV and IIP3 from -7.9 to -5.7 dBm, while Mr2's
+       margin at ff_105C_1v98_high fell from 171 to 116 mV (``signoff sim``
+       of twotone and drift at those corners).
+     - headroom_m1 113 mV and headroom_m1_sweep 87 mV, both at
+       ss_n40C_1v62_low. IIP3 worst -4.7 dBm at ss_n40C_1v62_low.
+   * - R2
+     - The core's capacitors were larger than the 30 x 30 um that the
+       kit's MIM generator draws.
+     - serious
+     - Every capacitor is repeated units of at most 30 um: C1 three of
+       22.67 um, C2 two of 23.37 um, Cc three of 29 um, Cb six and Cret
+       fifty-five of 30 um. The tank was retuned on the extracted core
+       (see X2).
+     - LVS of the drawn core (``signoff run signoff/lna_core.toml``), s21
+       and s11 at five corners.
+   * - R3
+     - lna_core.spice held four ideal wire capacitors, which fail LVS and
+       double the extraction's own wiring.
+     - serious
+     - lna_core.spice holds kit devices only. The estimates for the
+       wiring from the core's pins to the coils and the output pad, and
+       0.04 nH for the deg bus, stand in lna.spice.
+     - LVS of the drawn core.
+   * - R4
+     - A held-out rerun without the simulator's compatibility mode read
+       S21 0.5 dB low.
+     - minor
+     - make crossings runs through ``signoff sim``, and make sweep gives
+       ngspice the kit's start-up file, both of which set it. The sweep's
+       50 + j0 point read 15.928 dB and 1.959 dB against 15.928 dB and
+       1.959 dB from ``signoff sim`` sparam and noise at typical, on the
+       schematic after the divider change. Without the mode the same point
+       read 15.418 dB.
+     - One run of the sweep's own point functions against ``signoff sim``.
+   * - LR1
+     - C1 and Cc would have been drawn with their plates reversed.
+     - serious
+     - C1 is ``drain tap`` with its bottom plate on the tap, Cc is ``rfg
+       rfac`` with its bottom plate on rfac, and every bypass unit has its
+       bottom plate on vss.
+     - LVS of the drawn core.
+   * - LR2
+     - The generator's res_high_po_0p35 and res_high_po_5p73 cells might
+       not match the schematic's res_high_po with w = 0.35 or 5.73.
+     - checked
+     - No change. LVS matches them, and it compares the resistors'
+       lengths (a divider of the wrong length failed it while the core
+       was drawn).
+     - LVS of the drawn core.
+   * - LR3
+     - Device probes do not survive extraction, so the headroom rows had
+       no method on the extracted core.
+     - serious
+     - The drift bench owns one 4 x 0.15 um finger for each of M1, M2, Mr1
+       and Mr2, held at its device's node voltages by controlled sources,
+       and reads that finger's saturation voltage. On the schematic at
+       typical the fingers read within 0.001 mV of the devices' own
+       probes. On the extracted core every margin at typical equals the
+       schematic's to 0.01 mV (M1 279.75 mV), as it should, because the
+       extraction adds capacitance only.
+     - drift at five corners, rows headroom_m1 and headroom_mr2.
+   * - LR4
+     - The swapped-divider fault sat inside the drawn core, whose
+       extraction is what runs, so it could no longer be caught.
+     - serious
+     - The circuit fault now exchanges the drain and tap pins of the
+       core's instance in the top cell.
+     - faults check of ``signoff run signoff/lna.toml``.
+   * - LR5
+     - The replica cascode is worst at ff, high passives, 105 C and
+       1.98 V, a case that no corner or crossing ran.
+     - serious
+     - The case is a corner of make crossings, and the drift bench prints
+       the worst margin over its own supply and temperature sweep at every
+       corner, held by headroom_m1_sweep and headroom_mr2_sweep.
+     - headroom_mr2_sweep 161 mV at ff_n40C_1v98. make crossings on the
+       extracted core: Mr2 113 mV at ff_105C_1v98_high, M1 87 mV at the
+       worst point of the sweep at ss_n40C_1v62_low (runs/crossings.md).
+
+3. Extracted core
+-----------------
+
+These faults were met on the first extracted core. X3 and X4 were found
+when the stability fix was reviewed against the specification, the plan
+and the change alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Rollett K read -1.52 at 10 GHz at typical on the first extracted
+       core. Full-length source and drain metal put 95 fF from M2's drain
+       to its source.
+     - serious
+     - Source and drain metal on opposite quarters of each finger (38 fF),
+       and a drain snubber of 100 ohm and 0.2 pF.
+     - k_factor at five corners: worst 6.72 at ff_n40C_1v98.
+   * - X2
+     - The extraction moved the tank from 2.47 to 2.34 GHz and raised band
+       S11 to -9.0 dB.
+     - serious
+     - C1 and C2 units reduced, Lg 6 nH, Ls 0.41 nH plus 0.04 nH of deg
+       wiring.
+     - s21 worst 12.89 dB at ss_105C_1v62, s11 worst -12.16 dB at
+       ss_n40C_1v62.
+   * - X3
+     - The path from M2's gates to Cb carries an estimated 0.15 to 0.2 nH
+       that Magic does not extract. With a 0.1 pF snubber, 0.25 nH made K
+       fall below 1 at ff_n40C_1v98.
+     - serious
+     - The snubber capacitor was raised to 0.2 pF. The path is simulated
+       with an added inductance and 3.6 ohm of gate resistance by make
+       gate-path: K stays at 5.49 or more up to 0.2 nH and 1.68 at
+       0.3 nH, and falls below 1 at 0.4 nH, twice the estimate. Cb was
+       not moved to M2's gate strap.
+     - make gate-path, runs/gate_path.md.
+   * - X4
+     - The generator contacts each 0.15 um gate at one end only, so M1's
+       gate resistance is about 3.6 ohm, not 0.9 ohm, and the source
+       metal on a quarter of each finger adds about 0.7 ohm of local
+       interconnect in M1's source.
+     - minor
+     - The design note's noise estimate was corrected. Neither resistance
+       is simulated, because the extraction holds capacitance only. They
+       add about 0.1 to the noise factor at 105 C, which would take the
+       worst NF from 2.76 dB to about 3.0 dB.
+     - Estimate in the design note, not simulated.
+   * - X5
+     - A res_high_po of the kit's minimum length (0.5 um) fails Magic's
+       full rules, which take the contact surround off each end of the
+       body.
+     - minor
+     - The snubber resistor is 0.51 um in the schematic and the layout.
+     - DRC of the drawn core.

@@ -18,69 +18,82 @@ unconditionally stable.
               vdd ----+-----------------+------------------+
                       |                 |                  |
                   Ld (2 nH)         cgm_bias          cascode_bias
-                      |   Cret 100 pF   | iref              | vcas (0.62 vdd)
-          drain ------+                 |                  |
-            |         C1                |                  |
+                      |   Cret 100 pF   | iref              | vcas (0.65 vdd)
+          drain ------+---- snubber     |                  |
+            |         C1   100 ohm,     |                  |
+            |         |    0.2 pF       |                  |
             |         +---- tap = rfout (50 ohm)           |
            M2 <-------|-----------------|------------------+
             |         C2                |
            M1         |                 +--> replica_bias: Mr2 over Mr1, 1:20
             |        vss                          |
- rfin -Lg (7 nH)- rfac --Cc 5 pF-- rfg ----Rchoke 20 kohm---- vbias
+ rfin -Lg (6 nH)- rfac --Cc 5 pF-- rfg ----Rchoke 20 kohm---- vbias
                           |
-                deg -Ls (0.4 nH)- vss
+              deg -Ls (0.41 nH)- vss
 ```
 
-The core (lna_core: cascode_core, replica_bias and cascode_bias) is the
-part that will be drawn. The coils, each a lumped model with a Q of 8 at
-2.44 GHz, and the bias (cgm_bias) sit outside it, in the top cell lna.
+The core (lna_core: cascode_core, replica_bias and cascode_bias) is drawn
+in Magic. The coils, each a lumped model with a Q of 8 at 2.44 GHz, and the
+bias (cgm_bias) sit outside it, in the top cell lna.
 
 | File | Contents |
 |---|---|
-| circuit/cascode_core.spice | M1 and M2 (480/0.15, 120 fingers), tap capacitors C1 and C2 |
+| circuit/cascode_core.spice | M1 and M2 (480/0.15, 120 fingers), tap capacitors C1 and C2, drain snubber |
 | circuit/replica_bias.spice | replica Mr1 and Mr2 (24/0.15), choke, coupling capacitor |
 | circuit/cascode_bias.spice | res_high_po divider, cascode bypass, RF return Cret |
 | circuit/cgm_bias.spice | beta multiplier (K = 4), cascodes, start-up, 250 uA output |
-| circuit/lna_core.spice | the core, with estimated wire capacitances |
-| circuit/lna.spice | the top: coils, core and bias |
+| circuit/lna_core.spice | the drawn core, kit devices only |
+| circuit/lna.spice | the top: coils, core, bias and wiring estimates |
 | circuit/coil.spice | lumped coil with its series loss |
+| layout/lna_core.tcl | Magic script that draws the core from the kit's generators |
 
 ## 2. Results
 
-The table below is from `signoff run signoff/lna.toml`, the run that CI
-makes, on the schematic with junction areas and estimated wire loads. No
-figure is from an extracted layout or from the model yet. Corners are the
-four locked ones and ss_n40C_1v62_low (slow transistors, low passives),
-the worst crossing for IIP3.
+The extracted figures are from `signoff run signoff/lna.toml`, the run
+that CI makes, with lna_core extracted from its layout (capacitance only)
+and cgm_bias on its schematic. The schematic figures are from `signoff sim
+signoff/lna.toml sparam noise twotone drift powerup bias_start --schematic
+--samples 0` on the same sources, with every MOS's junction areas and the
+wire estimates of lna.spice. Corners are the four locked ones and
+ss_n40C_1v62_low (slow transistors, low passives), the worst crossing for
+IIP3. No figure is from the model yet.
 
-| Row | Limit | Typical | Worst | Worst corner |
-|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 15.90 dB | 14.72 dB | ss_105C_1v62 |
-| NF at 2.44 GHz | at most 5.0 dB | 1.97 dB | 2.61 dB | ss_105C_1v62 |
-| S11, 2.400 to 2.484 GHz | at most -8 dB | -18.0 dB | -16.9 dB | ss_n40C_1v62 |
-| IIP3 | at least -10 dBm | -0.5 dBm | -7.9 dBm | ss_n40C_1v62_low |
-| Rollett K, 0.1 to 10 GHz | above 1 | 6.33 | 4.48 | ff_n40C_1v98 |
-| Delta, 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | ff_n40C_1v98 |
-| S21 drift, supply and temperature | at most 1.5 dB | 0.41 dB | | tt_027C_1v80 |
-| S21 sigma over 20 mismatch samples | at most 0.5 dB | 0.17 dB | | tt_027C_1v80 |
-| Drift plus three sigma | at most 1.5 dB | 0.93 dB | | |
-| Gain after power-up | at least 10 dB | 15.90 dB | 14.69 dB | ss_105C_1v62 |
-| Start-up | at most 10 us | 1.04 us | 1.43 us | ss_105C_1v62 |
-| Supply power | at most 12 mW | 9.58 mW | | tt_027C_1v80 |
+| Row | Limit | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Worst corner (extracted) |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 10 dB | 14.66 dB | 13.84 dB | 14.09 dB | 12.89 dB | ss_105C_1v62 |
+| NF at 2.44 GHz | at most 5.0 dB | 1.87 dB | 2.50 dB | 2.03 dB | 2.76 dB | ss_105C_1v62 |
+| S11, 2.400 to 2.484 GHz | at most -8 dB | -12.2 dB | -11.3 dB | -12.8 dB | -12.2 dB | ss_n40C_1v62 |
+| IIP3 | at least -10 dBm | +0.2 dBm | -5.1 dBm | +0.5 dBm | -4.7 dBm | ss_n40C_1v62_low |
+| Rollett K, 0.1 to 10 GHz | above 1 | 10.1 | 7.20 | 9.37 | 6.72 | ff_n40C_1v98 |
+| Delta, 0.1 to 10 GHz | below 1 | 0.994 | 0.994 | 0.994 | 0.994 | tt_027C_1v80 |
+| S21 drift, supply and temperature | at most 1.5 dB | 0.30 dB | | 0.33 dB | | tt_027C_1v80 |
+| S21 sigma over 20 mismatch samples | at most 0.5 dB | not run | | 0.15 dB | | tt_027C_1v80 |
+| Drift plus three sigma | at most 1.5 dB | not run | | 0.78 dB | | |
+| Gain after power-up | at least 10 dB | 14.66 dB | 13.82 dB | 14.08 dB | 12.88 dB | ss_105C_1v62 |
+| Start-up | at most 10 us | 1.02 us | 1.44 us | 1.08 us | 1.50 us | ss_105C_1v62 |
+| Supply power | at most 12 mW | 9.57 mW | | 9.57 mW | | tt_027C_1v80 |
 
 The project adds rows of its own to the same run, with bounds that are the
 design's rather than the specification's.
 
-| Row | Bound | Typical | Worst | Worst corner |
-|---|---|---|---|---|
-| Reference after a 1 ms ramp or a dip to 0.6 V | at least 125 uA | 252 uA | 182 uA | ss_n40C_1v62 |
-| M1 margin over saturation | at least 50 mV | 234 mV | 74 mV | ss_n40C_1v62_low |
-| Mr2 margin over saturation | at least 50 mV | 414 mV | 313 mV | ff_n40C_1v98 |
-| S21, bench supply against a stiff rail | at most 0.3 dB | 0.19 dB | | tt_027C_1v80 |
-| Power-up gain against S21 | at most 0.3 dB | 0.007 dB | | tt_027C_1v80 |
+| Row | Bound | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Worst corner (extracted) |
+|---|---|---|---|---|---|---|
+| Reference after a 1 ms ramp or a dip to 0.6 V | at least 125 uA | 252 uA | 182 uA | 252 uA | 182 uA | ss_n40C_1v62 |
+| Start-up current once the loop runs | at most 2 uA | 0.27 uA | 0.47 uA | 0.27 uA | 0.47 uA | ff_n40C_1v98 |
+| M1 margin over saturation | at least 50 mV | 280 mV | 117 mV | 280 mV | 113 mV | ss_n40C_1v62_low |
+| Mr2 margin over saturation | at least 50 mV | 367 mV | 259 mV | 367 mV | 255 mV | ff_n40C_1v98 |
+| M1 margin, worst of the drift sweep | at least 50 mV | 163 mV | 91 mV | 163 mV | 87 mV | ss_n40C_1v62_low |
+| Mr2 margin, worst of the drift sweep | at least 50 mV | 200 mV | 165 mV | 200 mV | 161 mV | ff_n40C_1v98 |
+| S21, bench supply against a stiff rail | at most 0.3 dB | 0.26 dB | | 0.17 dB | | tt_027C_1v80 |
+| Power-up gain against S21 | at most 0.3 dB | 0.004 dB | | 0.010 dB | | tt_027C_1v80 |
 
-The model rows (model S21 agreement and SFDR on the model) are not built
-yet. They, the drawn core and the rest of the work still open are listed in
+The drawn core measures 366.5 x 278.9 um (102,206 um2), and its extraction
+holds 6,068 fF of wiring capacitance, 4.6 pF of it between the plates of
+Cret (`signoff run signoff/lna_core.toml`). The same run passes DRC, LVS,
+core_s21 at the four locked corners (worst 12.89 dB at ss_105C_1v62) and
+its layout fault, and ends in SIGNOFF PASS. `signoff run signoff/lna.toml`
+ends in SIGNOFF OPEN: every transistor row and both faults pass, and only
+model_s21 is open, with the model and the datasheet listed in
 signoff/pending, which every CI run prints.
 
 ## 3. Tools
@@ -88,6 +101,9 @@ signoff/pending, which every CI run prints.
 The project needs:
 
 - ngspice 45 and the SKY130 kit under `$PDK_ROOT`;
+- Magic and Netgen, which draw, extract and compare the core, and KLayout
+  with its Python module (`$PYTHON_EXE`) for the kit's DRC deck and the
+  layout plot;
 - `signoff`, the sign-off command installed on the machine (`signoff help`).
   It judges every row of the specification. Only a run whose last line
   reads SIGNOFF PASS is signed off. While any row is open the run ends in
@@ -99,19 +115,22 @@ The project needs:
 
 | Command | Does |
 |---|---|
-| `make` | runs every bench at typical (tt_027C_1v80) and prints its figures and rows |
-| `make check` | runs the pytest suite, then `signoff run signoff/lna.toml` whole, and prints signoff/pending |
-| `make sweep` | source-impedance sweep at typical, writes doc/source_sweep.csv and doc/plots/source_sweep.png |
+| `make` | draws the core, then runs every bench at typical (tt_027C_1v80) and prints its figures and rows |
+| `make layout` | runs layout/lna_core.tcl in Magic and writes build/layout/lna_core.gds |
+| `make layout-plot` | draws doc/plots/lna_core_layout.png from that GDS |
+| `make check` | runs the pytest suite, draws the core, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
+| `make sweep` | source-impedance sweep at typical on the schematic, writes doc/source_sweep.csv and doc/plots/source_sweep.png |
 | `make crossings` | every bench at the crossings of process, passives, supply and temperature, writes runs/crossings.md |
+| `make gate-path` | S-parameters with an estimated inductance in the cascode gate's bypass path, writes runs/gate_path.md |
 | `make cputime` | CPU time of each bench, writes runs/bench_cpu.md |
 
-CI runs `.ci/run`, which installs the Python packages and runs
-`make check`.
+CI runs `.ci/run`, which installs the Python packages, stops with a message
+where Magic, Netgen, KLayout or the kit is missing, and runs `make check`.
 
 ## 5. Documents
 
 The design note (doc/design_note.rst) gives the reasons for the band, the
-device, the supply, the coil Q and the bias, and the point chosen on the
-source-impedance sweep. doc/design_review.rst keeps the review's findings
+device, the supply, the coil Q and the bias, the point chosen on the
+source-impedance sweep, and the core's layout. doc/design_review.rst keeps the review's findings
 and the runs that cover them, and doc/failures/ holds a short note for each
 design failure met on the way.
