@@ -62,9 +62,11 @@ def simulate(folder, case, inductance, resistance):
     cells.write_text(with_gate_path(cells.read_text(), inductance, resistance))
     (target / ".spiceinit").write_text("set ngbehavior=hsa\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(target), SIGNOFF_DIR=str(target))
-    for command in (["ngspice", "-b", "run.sp"], [sys.executable, "-m", "rfmeasure.post", "sparam"]):
-        run = subprocess.run(command, cwd=target if command[0] == "ngspice" else ROOT,
-                             env=environment, capture_output=True, text=True, timeout=600)
+    steps = [(["ngspice", "-b", "run.sp"], target),
+             ([sys.executable, "-m", "rfmeasure.post", "sparam"], ROOT)]
+    for command, place in steps:
+        run = subprocess.run(command, cwd=place, env=environment, capture_output=True,
+                             text=True, timeout=600)
         if run.returncode != 0:
             sys.exit(f"gate_path: {' '.join(command)} failed in {target}\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
     figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
