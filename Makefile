@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL    := tt_027C_1v80
 BENCHES    := sparam noise twotone drift powerup bias_start
 
-.PHONY: all typical check test signoff sweep crossings cputime gate-path layout layout-plot clean
+.PHONY: all typical check test model signoff sweep crossings cputime gate-path coil-margin linearity plots layout layout-plot clean
 
 all: typical
 
@@ -26,7 +26,7 @@ typical: layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-check: test layout signoff
+check: test model layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +36,35 @@ signoff:
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+
+MODEL_CASES := tests/cases/model
+MODEL_BAD   := $(foreach bad,not_a_number missing_name unknown_name repeated_name \
+                   not_finite negative,$(MODEL_CASES)/bad_$(bad).params)
+
+# The typical case must pass, and a missing file and every bad parameter file
+# must stop the testbench with the model's own message.
+model:
+	model/build.sh build/model lna_model_tb
+	build/model/Vlna_model_tb +verilator+quiet \
+	    +lna_params=$(MODEL_CASES)/lna_typical.params >build/model/typical.log 2>&1; \
+	    status=$$?; cat build/model/typical.log; \
+	    test $$status -eq 0 && grep -qx 'failures = 0' build/model/typical.log
+	@for case in $(MODEL_BAD); do \
+	    test -f $$case || { echo "model: $$case is missing"; exit 1; }; \
+	done
+	@rm -f build/model/absent.params
+	@for case in build/model/absent.params $(MODEL_BAD); do \
+	    if build/model/Vlna_model_tb +verilator+quiet +lna_params=$$case \
+	            >build/model/bad_case.log 2>&1; then \
+	        echo "model: $$case was accepted"; exit 1; \
+	    fi; \
+	    grep -m1 'lna_model: ' build/model/bad_case.log \
+	        || { echo "model: $$case stopped without the model's message"; exit 1; }; \
+	done
 
 # ----------------------------------------------------------------------------
 # Layout of the drawn core
@@ -67,6 +96,16 @@ cputime: layout
 
 gate-path: layout
 	$(PYTHON) runs/gate_path.py
+
+coil-margin: layout
+	$(PYTHON) runs/coil_margin.py
+
+linearity: layout
+	$(PYTHON) runs/linearity.py
+
+# The linearity plot reads runs/linearity.csv, which make linearity writes.
+plots: layout
+	$(PYTHON) runs/plots.py
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ LNA drift bench
 * drift.sp : S21 over supply and temperature, with headroom
 * ----------------------------------------------------------------------------
 
+.include ../circuit/lna.spice
 .include ../circuit/lna_core.spice
 .include ../circuit/cgm_bias.spice
 .include ../circuit/coil.spice
@@ -13,20 +14,15 @@ vsup  vsrc 0 dc {vdd}
 rsup  vsrc vsw 0.5
 lsup  vsw  vdd 1n
 
-* The LNA is written out here, as in circuit/lna.spice, and not instantiated
-* as lna. signoff maps a probe of a core net onto the extracted core only
-* where the deck instantiates the core itself, and the sense fingers below
-* probe inner nets of the core. Keep these lines equal to lna.spice.
-xlg   rfin     rfac  coil l=6n
-xls   coil_deg 0     coil l=0.41n
-xld   drain    vdd   coil l=2n
-xcore rfac deg drain rfout iref vdd 0 lna_core
-xbias vdd iref 0 cgm_bias
-cwire_rfac  rfac  0 20f
-cwire_deg   deg   0 30f
-cwire_drain drain 0 30f
-cwire_tap   rfout 0 20f
-lwire_deg   deg   coil_deg 0.04n
+* The LNA's top cell is written out here, as in circuit/lna.spice, and not
+* instantiated as lna. signoff maps a probe of a core net onto the extracted
+* core only where the deck instantiates the core itself, and the sense
+* fingers below probe inner nets of the core. Keep these lines equal to the
+* top cell.
+xinput rfin  rfac deg 0                  lna_input
+xcore  rfac  deg  drain rfout iref vdd 0 lna_core
+xtank  drain rfout vdd 0                 lna_tank
+xbias  vdd   iref 0                      cgm_bias
 
 * ports, 50 ohm
 vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50
@@ -78,7 +74,7 @@ let m1_margin_mv  = 1000 * (@m.xsense_m1.msky130_fd_pr__nfet_01v8[vds]  - @m.xse
 let m2_margin_mv  = 1000 * (@m.xsense_m2.msky130_fd_pr__nfet_01v8[vds]  - @m.xsense_m2.msky130_fd_pr__nfet_01v8[vdsat])
 let mr1_margin_mv = 1000 * (@m.xsense_mr1.msky130_fd_pr__nfet_01v8[vds] - @m.xsense_mr1.msky130_fd_pr__nfet_01v8[vdsat])
 let mr2_margin_mv = 1000 * (@m.xsense_mr2.msky130_fd_pr__nfet_01v8[vds] - @m.xsense_mr2.msky130_fd_pr__nfet_01v8[vdsat])
-let core_ma = 1000 * (v(vdd) - v(xld.mid)) / 3.8327
+let core_ma = 1000 * (v(vdd) - v(xtank.xld.mid)) / 3.8327
 print m1_margin_mv m2_margin_mv mr1_margin_mv mr2_margin_mv core_ma
 
 * ----------------------------------------------------------------------------

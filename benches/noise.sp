@@ -1,6 +1,6 @@
 LNA noise figure bench
 * ----------------------------------------------------------------------------
-* noise.sp : noise figure at 2.44 GHz, source at 290 K
+* noise.sp : noise figure, 2.2 to 2.7 GHz, source at 290 K
 * ----------------------------------------------------------------------------
 
 .include ../circuit/lna.spice
@@ -24,7 +24,8 @@ rload rfout 0  50 noisy=0
 
 .control
 set num_threads=1
-noise v(rfout) vsig lin 1 2.44e9 2.44e9
+* 10 MHz grid, which holds the 2.44 GHz point that the post reads
+noise v(rfout) vsig lin 51 2.2e9 2.7e9
 setplot noise1
 set wr_singlescale
 set wr_vecnames

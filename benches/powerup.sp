@@ -37,7 +37,7 @@ set num_threads=1
 tran 10n 15.035u 0 20n
 
 * core current, from the drop across the drain coil's 3.8327 ohm
-let core_i = (v(vdd) - v(xdut.xld.mid)) / 3.8327
+let core_i = (v(vdd) - v(xdut.xtank.xld.mid)) / 3.8327
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(vdd) i(vsup) v(rfout) core_i

@@ -35,7 +35,7 @@ set num_threads=1
 * 10 ns to settle, then one 20 MHz beat period at 10 ps
 tran 10p 60n 0 10p
 * core current, from the drop across the drain coil (2 nH at Q 8 is 3.8327 ohm)
-let core_i = (v(vdd) - v(xdut.xld.mid)) / 3.8327
+let core_i = (v(vdd) - v(xdut.xtank.xld.mid)) / 3.8327
 linearize v(rfout) core_i
 set wr_singlescale
 set wr_vecnames

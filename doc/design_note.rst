@@ -207,8 +207,104 @@ between them made the drain's conductance negative above 7 GHz (K of
 the end of its strap, which leaves 38 fF (mostly the local interconnect
 stripes), and the drain snubber restores K to 6.7 or more at every corner.
 
-5. Open work
-------------
+5. Real-number model
+--------------------
 
-The real-number model and the datasheet are not built yet. signoff/pending
-lists them.
+5.1 Signal path
+~~~~~~~~~~~~~~~
+
+model/lna_model.sv describes the LNA on the complex envelope of its signal
+about the carrier f_c = 2.44 GHz, one sample a clock edge. The input is the
+incident wave a at rfin and the output is the voltage v_out across the
+50 ohm load, so S21 = v_out / a. Each line of the signal path is one of the
+following terms.
+
+.. code-block:: text
+
+   v_s   = 2 a + n                           source voltage and input noise
+   i_d   = b Gm P_in(f) v_s                  input network, M1 and Ls together
+   i_3   = i_d (1 - |i_d|^2 / I_ip3^2)       third-order term
+   v_out = Zt P_t(f) i_3                     tank to the 50 ohm load
+   tau db/dt = u - b                         bias, u = 1 once vdd has stayed
+                                             above V_on for the dead time t_d
+
+   P(f) = (1 + j 2Q (f_c - f_r) / f_r) / (1 + j 2Q (f - f_r) / f_r)
+
+At the carrier the small-signal gain is S21 = 2 b Gm Zt. Two tones of
+currents I_1 and I_2 give a product of I_1^2 I_2 / I_ip3^2 at 2 f_1 - f_2,
+so the input intercept is (I_ip3 / |Gm|)^2 / (8 x 50 ohm) of available
+power. The cubic peaks at |i_d| = I_ip3 / sqrt(3), and the model holds its
+output there beyond that point. The noise n has a one-sided density e_n^2
+on the source voltage, so F = 1 + e_n^2 / (4 k T0 Rs). Each band shape P is
+one resonance normalised to 1 at the carrier and is applied by the bilinear
+transform, which keeps the carrier gain exact.
+
+5.2 Parameters
+~~~~~~~~~~~~~~
+
+The model bench (``python3 -m rfmeasure.model_bench``, bench model of
+signoff/lna.toml) takes every parameter from block simulations of the
+corner's own cells, with lna_core extracted, and never from the whole
+LNA's S21.
+
+===================  ==========================================================
+Block deck           What it gives
+===================  ==========================================================
+input_stage          Gm, the drain current over the source voltage with the
+                     drain held at the supply by an ideal source (input
+                     network, M1, M2, Ls and the bias), its band shape, and
+                     the input stage's own noise
+tank                 Zt, the output voltage over a current injected at the
+                     drain, with the input network terminated, the same
+                     supply network as the benches and the 50 ohm load, and
+                     the output noise of every device
+input_twotone        I_ip3, from the drain current's products of two -30 dBm
+                     tones at 2.44 and 2.46 GHz, drain held
+bias_settle          V_on, t_d and tau, from the core current after a 1 us
+                     supply ramp, drain held
+===================  ==========================================================
+
+The drain is the one interface that the blocks split. Held at an ideal
+voltage it gives the stage's short-circuit current, and driven by a current
+it gives the transfer of everything else, so the product Gm Zt differs from
+the LNA's S21 only by what reaches the output while the drain is shorted
+(the core's coupling from its input nets to the tap). The tank block's
+output noise, referred through Gm Zt, gives e_n^2. A first-order rise after
+a dead time is fitted to the 10 % and 99 % points of the core current, both
+timed from the supply's 90 % point, which is also V_on. The band shapes are
+one-resonance fits over 2.34 to 2.54 GHz, refused where they miss the
+simulated response by more than 2 %. The input network's fit peaks near
+2.12 GHz with a Q of 1.3, below the carrier, because the degeneration's
+real part grows with frequency.
+
+The bench then builds the model in Verilator in its run folder, runs it for
+S21, IIP3, P1dB, NF and the settling time, simulates the whole LNA's S21 on
+transistors at the same corner, and prints s21_error_db and
+sfdr_db = 2/3 (IIP3 - MDS), with MDS = -174 dBm/Hz + NF + 10 log10(20 MHz)
+as in the paper of section 3. At typical it prints an S21 error of
+0.0014 dB, a model S21 of 14.09 dB, IIP3 +0.58 dBm, NF 2.03 dB and SFDR
+66.4 dB, and the largest error over the five corners is 0.011 dB at
+ss_n40C_1v62_low (``signoff run signoff/lna.toml``).
+
+5.3 What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third-order term is the input stage's, with the drain held, so the
+tank's own swing adds no distortion in the model. The transistors' twotone
+bench reads +0.45 dBm at typical against the block's +0.59 dBm. Input and
+output match, reverse gain and the start-up waveform are not modelled, and
+the bias state scales the gain linearly while it settles. Noise is white
+at the source and shaped by the two band shapes.
+
+5.4 Model fault
+~~~~~~~~~~~~~~~
+
+tests/faults/drain_coil_to_ground.patch puts the tank's supply pin on vss
+in the top cell, a slip on one instance line. The transistors lose their
+drain voltage and their S21 falls to -17.3 dB at typical, while the
+input-stage block holds the drain at the supply itself and the tank block
+writes its own instance line, so the model stays at 14.09 dB. model_s21
+then reads 30.3 to 32.2 dB over the five corners (the faults check of
+``signoff run signoff/lna.toml``). A pytest
+holds each block deck's instances equal to the top cell's, so that the
+blocks follow every cell that the LNA uses.

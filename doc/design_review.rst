@@ -67,15 +67,21 @@ the schematic unless another run is named.
      - The model's input factor leaves out the degeneration.
      - serious
      - The model takes the transconductance of the input network, M1 and Ls
-       together. A pytest holds rfmeasure.gm to omega_T / (2 omega_0 Rs).
-     - tests/test_gm.py. The model is not built yet (signoff/pending).
+       together, with the drain held at the supply, and the tank's
+       transimpedance with the same supply network. The bench prints each
+       factor and the model's S21.
+     - tests/test_modelparams.py holds the derivation on a degenerated stage
+       in ngspice to omega_T / (2 omega_0 Rs). Row model_s21: 0.0014 dB at
+       typical.
    * - DR7
      - A fault that moves model and transistors together cannot fail
        model_s21.
      - serious
-     - The model fault is a slip at an interface that the block simulations
-       hold ideal.
-     - Not built yet (signoff/pending).
+     - The model fault puts the tank's supply pin on vss in the top cell.
+       The input-stage block holds the drain at the supply itself, so the
+       transistors move and the model does not.
+     - [[fault]] tests/faults/drain_coil_to_ground.patch, fails
+       spec:model_s21, in the faults check of signoff run.
    * - DR8
      - The drawn core had no locked configuration.
      - serious

@@ -3,29 +3,39 @@
 # ----------------------------------------------------------------------------
 
 import numpy as np
+import skrf
 
 from rfmeasure.common import MeasureError, band_indices, db20, grid_index
 
-BAND_LOW     = 2.400e9
-BAND_HIGH    = 2.484e9
-BAND_POINTS  = 9
+BAND_LOW       = 2.400e9
+BAND_HIGH      = 2.484e9
+BAND_POINTS    = 9
+Z0             = 50.0
+CIRCLE_POINTS  = 181
 
 
-def _terms(s):
-    return s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+def network(s):
+    s = np.asarray(s)
+    if s.ndim != 3 or s.shape[1:] != (2, 2) or not len(s):
+        raise MeasureError(f"S-parameters of shape {s.shape} are not a two-port over frequency")
+    if not np.all(np.isfinite(s)):
+        raise MeasureError("S-parameters hold a non-finite value")
+
+    # K, Delta and the circles are figures of each point alone, so no grid is given
+    return skrf.Network(s=s.astype(complex), z0=Z0)
 
 
 def delta(s):
-    s11, s12, s21, s22 = _terms(s)
-    return np.abs(s11 * s22 - s12 * s21)
+    # scikit-rf has no figure for the determinant of S
+    return np.abs(np.linalg.det(network(s).s))
 
 
 def rollett_k(s):
-    s11, s12, s21, s22 = _terms(s)
-    loop = np.abs(s12 * s21)
-    if np.any(loop == 0):
+    # scikit-rf returns inf where S12 S21 is zero
+    k = network(s).stability
+    if not np.all(np.isfinite(k)):
         raise MeasureError("S12 S21 is zero, Rollett K is undefined")
-    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta(s) ** 2) / (2 * loop)
+    return k
 
 
 def worst_stability(frequency, s, low, high):
@@ -42,12 +52,29 @@ def s11_max_db(frequency, s, low=BAND_LOW, high=BAND_HIGH, min_points=BAND_POINT
     return float(np.max(db20(np.abs(s[inside, 0, 0]))))
 
 
+# ----------------------------------------------------------------------------
+# Input stability circle
+# ----------------------------------------------------------------------------
+
+def circle_through(first, second, third):
+    # Circumcentre of three points in the complex plane, taken about the third
+    a = first - third
+    b = second - third
+    turn = np.conj(a) * b - a * np.conj(b)
+    point = turn == 0
+    centre = third + (np.abs(a) ** 2 * b - np.abs(b) ** 2 * a) / np.where(point, 1, turn)
+
+    # A circle of zero radius leaves three equal points
+    centre = np.where(point, third, centre)
+    return centre, np.abs(first - centre)
+
+
 def input_stability_circle(s):
-    s11, s12, s21, s22 = _terms(s)
-    determinant = s11 * s22 - s12 * s21
-    denominator = np.abs(s11) ** 2 - np.abs(determinant) ** 2
-    if np.any(denominator == 0):
+    # scikit-rf gives only points on the circle, so the circle is fitted
+    # through three of them a third of a turn apart.
+    with np.errstate(divide="ignore", invalid="ignore"):
+        points = network(s).stability_circle(target_port=0, npoints=CIRCLE_POINTS)
+    if not np.all(np.isfinite(points)):
         raise MeasureError("|S11| equals |Delta|, the stability circle is a line")
-    centre = np.conj(s11 - determinant * np.conj(s22)) / denominator
-    radius = np.abs(s12 * s21) / np.abs(denominator)
-    return centre, radius
+    step = CIRCLE_POINTS // 3
+    return circle_through(points[0], points[step], points[2 * step])

@@ -24,16 +24,16 @@ def top_cell(text):
 def test_drift_bench_holds_the_top_cell(root):
     top = top_cell((root / "circuit" / "lna.spice").read_text())
     bench = element_lines((root / "benches" / "drift.sp").read_text())
-    assert len(top) >= 8
+    assert len(top) == 4
     assert [line for line in top if line not in bench] == []
     assert not any(line.split()[-1] == "lna" for line in bench)
 
 
 def test_a_changed_top_cell_is_seen(root):
-    text = (root / "circuit" / "lna.spice").read_text().replace("l=6n", "l=7n")
+    text = re.sub(r"(xtank\s+drain\s+rfout\s+)vdd", r"\1vss", (root / "circuit" / "lna.spice").read_text())
     top = top_cell(text)
     bench = element_lines((root / "benches" / "drift.sp").read_text())
-    assert [line for line in top if line not in bench] == ["xlg rfin rfac coil l=7n"]
+    assert [line for line in top if line not in bench] == ["xtank drain rfout 0 0 lna_tank"]
 
 
 def test_missing_top_cell_fails():

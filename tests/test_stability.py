@@ -128,3 +128,64 @@ def test_unilateral_two_port_has_no_k():
 def test_dead_s21_fails():
     with pytest.raises(MeasureError):
         stability.s21_db(np.array([2.44e9]), two_port([0.5], [0], [0.1], [0.6]), 2.44e9)
+
+
+# ----------------------------------------------------------------------------
+# Library figures against closed forms
+# ----------------------------------------------------------------------------
+
+def test_fet_against_closed_forms(cases):
+    # Complex terms that move with frequency, so a conjugate or port slip shows
+    frequency, s = read_s2p(cases / "fet_good.s2p", 1.0e9, 3.0e9, 9)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    determinant = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(determinant) ** 2) / (2 * abs(s12 * s21))
+    denominator = abs(s11) ** 2 - abs(determinant) ** 2
+    assert np.allclose(stability.rollett_k(s), k, rtol=1e-12, atol=0)
+    assert np.allclose(stability.delta(s), abs(determinant), rtol=1e-12, atol=0)
+
+    centre, radius = stability.input_stability_circle(s)
+    assert np.allclose(centre, np.conj(s11 - determinant * np.conj(s22)) / denominator, rtol=1e-10, atol=0)
+    assert np.allclose(radius, abs(s12 * s21 / denominator), rtol=1e-10, atol=0)
+
+
+def test_circle_through_three_points():
+    centre, radius = stability.circle_through(np.array([3 + 2j]), np.array([1 + 4j]), np.array([-1 + 2j]))
+    assert centre[0] == pytest.approx(1 + 2j, abs=1e-12)
+    assert radius[0] == pytest.approx(2.0, abs=1e-12)
+
+
+def test_unilateral_circle_is_a_point():
+    # With S12 zero the circle shrinks onto 1 / S11
+    centre, radius = stability.input_stability_circle(two_port([0.5], [4j], [0], [0.6]))
+    assert centre[0] == pytest.approx(2.0, rel=1e-12)
+    assert radius[0] == 0
+
+
+# ----------------------------------------------------------------------------
+# Refusals of the library path
+# ----------------------------------------------------------------------------
+
+def test_circle_as_a_line_fails():
+    # |Delta| = |S12 S21| = 0.5 = |S11| with S22 zero
+    with pytest.raises(MeasureError, match="line"):
+        stability.input_stability_circle(two_port([0.5], [5.0], [0.1], [0.0]))
+
+
+def test_zero_loop_inside_a_band_fails():
+    frequency = np.array([1e9, 2e9, 3e9])
+    s = two_port(np.full(3, 0.5), np.full(3, 4j), np.array([-0.025j, 0, -0.025j]), np.full(3, 0.6))
+    with pytest.raises(MeasureError, match="undefined"):
+        stability.worst_stability(frequency, s, 1e9, 3e9)
+
+
+@pytest.mark.parametrize("figure", [stability.rollett_k, stability.delta, stability.input_stability_circle])
+def test_garbled_s_fails(figure):
+    with pytest.raises(MeasureError, match="non-finite"):
+        figure(two_port([0.5], [np.nan], [-0.025j], [0.6]))
+    with pytest.raises(MeasureError, match="not a two-port"):
+        figure(np.full((2, 2), 0.5))
+    with pytest.raises(MeasureError, match="not a two-port"):
+        figure(np.full((4, 3, 3), 0.5))
+    with pytest.raises(MeasureError, match="not a two-port"):
+        figure(np.empty((0, 2, 2)))
