@@ -27,7 +27,7 @@ unset CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
 mkdir -p "$outdir"
 if ! verilator --binary -j 1 -Wall --timescale 1ns/1ps --top-module "$top" \
         --Mdir "$outdir" \
-        "$here/lna_model.sv" "$here/$top.sv" >"$outdir/build.log" 2>&1; then
+        -I"$here" "$here/lna_model.sv" "$here/$top.sv" >"$outdir/build.log" 2>&1; then
     tail -30 "$outdir/build.log" >&2
     echo "build.sh: $top failed to build, see $outdir/build.log" >&2
     exit 1

@@ -9,55 +9,21 @@ module lna_model_measure #(
   timeunit 1ns;
   timeprecision 1fs;
 
-  localparam real     PI          = 3.14159265358979323846;
-  localparam real     BOLTZMANN   = 1.380649e-23;
-  localparam real     T0          = 290.0;
-  localparam real     RS          = 50.0;
-  localparam real     RAMP_S      = 1.0e-6;
-  localparam real     OFFSET_HZ   = 20.0e6;
-  localparam real     CHANNEL_HZ  = 20.0e6;
-  localparam realtime HALF_PERIOD = 0.5e9 / SAMPLE_RATE_HZ;
-
-  localparam int  TONE_POINTS    = 4096;
-  localparam int  TONE_SETTLE    = 256;
-  localparam int  NOISE_POINTS   = 1024;
-  localparam int  NOISE_AVERAGES = 256;
-  localparam int  OFFSET_BIN     = int'(OFFSET_HZ / SAMPLE_RATE_HZ * TONE_POINTS);
-  localparam int  CHANNEL_BINS   = int'(CHANNEL_HZ / SAMPLE_RATE_HZ * NOISE_POINTS);
+  localparam real BOLTZMANN      = 1.380649e-23;
+  localparam real T0             = 290.0;
   localparam real SMALL_DBM      = -40.0;
   localparam real PAIR_DBM       = -30.0;
   localparam real SEARCH_LOW_DBM = -60.0;
   localparam real SEARCH_TOP_DBM = 40.0;
   localparam int  SEARCH_STEPS   = 32;
 
-  // ----------------------------------------------------------------------------
-  // Models
-  // ----------------------------------------------------------------------------
-
-  logic clk     = 1'b0;
-  real  vdd     = 0.0;
-  real  in_i    = 0.0;
-  real  in_q    = 0.0;
-  real  silence = 0.0;
-  real  quiet_i, quiet_q, noisy_i, noisy_q;
-
-  // Tones are measured on a noiseless copy, because noise at -124 dBm per bin
-  // would move the IM3 products of the -30 dBm pair by around 0.3 dB.
-  lna_model #(.SAMPLE_RATE_HZ(SAMPLE_RATE_HZ), .NOISE(1'b0)) quiet (
-    .clk, .vdd, .in_i, .in_q, .out_i(quiet_i), .out_q(quiet_q)
-  );
-
-  lna_model #(.SAMPLE_RATE_HZ(SAMPLE_RATE_HZ), .NOISE(1'b1), .SEED(64'd1)) noisy (
-    .clk, .vdd, .in_i(silence), .in_q(silence), .out_i(noisy_i), .out_q(noisy_q)
-  );
+  `include "lna_model_records.svh"
 
   // ----------------------------------------------------------------------------
-  // Stimulus and records
+  // Stimulus
   // ----------------------------------------------------------------------------
 
   real supply;
-  real record_i[TONE_POINTS];
-  real record_q[TONE_POINTS];
 
   task automatic step(real rail, real incident_i, real incident_q);
     vdd  = rail;
@@ -65,41 +31,6 @@ module lna_model_measure #(
     in_q = incident_q;
     #(HALF_PERIOD) clk = 1'b1;
     #(HALF_PERIOD) clk = 1'b0;
-  endtask
-
-  function automatic real amplitude_of(real dbm);
-    return $sqrt(2.0 * RS * 1.0e-3 * 10.0 ** (dbm / 10.0));
-  endfunction
-
-  function automatic real dbm_of(real amplitude);
-    return 10.0 * $log10(amplitude ** 2 / (2.0 * RS) / 1.0e-3);
-  endfunction
-
-  // Complex amplitude of one DFT bin of the record, as a magnitude
-  function automatic real bin_amplitude(int bin, int points);
-    real re = 0.0;
-    real im = 0.0;
-    real angle;
-    for (int n = 0; n < points; n++) begin
-      angle = -2.0 * PI * real'((bin * n) % points) / real'(points);
-      re += record_i[n] * $cos(angle) - record_q[n] * $sin(angle);
-      im += record_i[n] * $sin(angle) + record_q[n] * $cos(angle);
-    end
-    return $sqrt(re ** 2 + im ** 2) / real'(points);
-  endfunction
-
-  // Tone pair at the carrier and OFFSET_BIN, settled, then recorded
-  task automatic run_tones(real carrier_amplitude, real offset_amplitude);
-    real angle;
-    for (int n = -TONE_SETTLE; n < TONE_POINTS; n++) begin
-      angle = 2.0 * PI * real'((OFFSET_BIN * n) % TONE_POINTS) / real'(TONE_POINTS);
-      step(supply, carrier_amplitude + offset_amplitude * $cos(angle),
-           offset_amplitude * $sin(angle));
-      if (n >= 0) begin
-        record_i[n] = quiet_i;
-        record_q[n] = quiet_q;
-      end
-    end
   endtask
 
   // ----------------------------------------------------------------------------
@@ -111,14 +42,14 @@ module lna_model_measure #(
   endtask
 
   task automatic single_tone(real dbm, output real out_dbm);
-    run_tones(amplitude_of(dbm), 0.0);
+    run_tones(supply, amplitude_of(dbm), 0.0);
     out_dbm = dbm_of(bin_amplitude(0, TONE_POINTS));
   endtask
 
   // The worse IM3 product is the larger one, set against the carrier tone
   task automatic tone_pair(real dbm, output real fundamental_dbm, output real im3_dbm);
     real lower, upper;
-    run_tones(amplitude_of(dbm), amplitude_of(dbm));
+    run_tones(supply, amplitude_of(dbm), amplitude_of(dbm));
     fundamental_dbm = dbm_of(bin_amplitude(0, TONE_POINTS));
     lower           = bin_amplitude(-OFFSET_BIN, TONE_POINTS);
     upper           = bin_amplitude(2 * OFFSET_BIN, TONE_POINTS);
@@ -154,18 +85,10 @@ module lna_model_measure #(
   endtask
 
   task automatic noise_factor(real s21_db, output real factor);
-    real power = 0.0;
+    real power;
     real bandwidth_hz = real'(CHANNEL_BINS) * SAMPLE_RATE_HZ / real'(NOISE_POINTS);
-    for (int average = 0; average < NOISE_AVERAGES; average++) begin
-      for (int n = 0; n < NOISE_POINTS; n++) begin
-        step(supply, 0.0, 0.0);
-        record_i[n] = noisy_i;
-        record_q[n] = noisy_q;
-      end
-      for (int bin = -CHANNEL_BINS / 2; bin < CHANNEL_BINS / 2; bin++)
-        power += bin_amplitude(bin, NOISE_POINTS) ** 2 / (2.0 * RS);
-    end
-    power  = power / real'(NOISE_AVERAGES);
+    channel_power(supply, power);
+    power  = power / (2.0 * RS);
     factor = 1.0 + power / (BOLTZMANN * T0 * bandwidth_hz * 10.0 ** (s21_db / 10.0));
   endtask
 

@@ -9,20 +9,9 @@ module lna_model_tb #(
   timeunit 1ns;
   timeprecision 1fs;
 
-  localparam real     PI          = 3.14159265358979323846;
-  localparam real     RS          = 50.0;
-  localparam real     SUPPLY      = 1.8;
-  localparam real     RAMP_S      = 1.0e-6;
-  localparam real     OFFSET_HZ   = 20.0e6;
-  localparam real     CHANNEL_HZ  = 20.0e6;
-  localparam realtime HALF_PERIOD = 0.5e9 / SAMPLE_RATE_HZ;
+  localparam real SUPPLY = 1.8;
 
-  localparam int TONE_POINTS    = 4096;
-  localparam int TONE_SETTLE    = 256;
-  localparam int NOISE_POINTS   = 1024;
-  localparam int NOISE_AVERAGES = 256;
-  localparam int OFFSET_BIN     = int'(OFFSET_HZ / SAMPLE_RATE_HZ * TONE_POINTS);
-  localparam int CHANNEL_BINS   = int'(CHANNEL_HZ / SAMPLE_RATE_HZ * NOISE_POINTS);
+  `include "lna_model_records.svh"
 
   // ----------------------------------------------------------------------------
   // Tolerances
@@ -43,36 +32,12 @@ module lna_model_tb #(
   localparam real SETTLE_TOLERANCE_PERIODS = 1.5;
 
   // ----------------------------------------------------------------------------
-  // Models
-  // ----------------------------------------------------------------------------
-
-  logic clk     = 1'b0;
-  real  vdd     = 0.0;
-  real  in_i    = 0.0;
-  real  in_q    = 0.0;
-  real  silence = 0.0;
-  real  quiet_i, quiet_q, noisy_i, noisy_q;
-
-  // Tones are checked on a noiseless copy, because noise at -124 dBm per bin
-  // would move the IM3 products of the -30 dBm pair by around 0.3 dB.
-  lna_model #(.SAMPLE_RATE_HZ(SAMPLE_RATE_HZ), .NOISE(1'b0)) quiet (
-    .clk, .vdd, .in_i, .in_q, .out_i(quiet_i), .out_q(quiet_q)
-  );
-
-  lna_model #(.SAMPLE_RATE_HZ(SAMPLE_RATE_HZ), .NOISE(1'b1), .SEED(64'd1)) noisy (
-    .clk, .vdd, .in_i(silence), .in_q(silence), .out_i(noisy_i), .out_q(noisy_q)
-  );
-
-  // ----------------------------------------------------------------------------
-  // Stimulus and records
+  // Stimulus and checks
   // ----------------------------------------------------------------------------
 
   int  failures      = 0;
   int  bad_samples   = 0;
   int  unknown_clock = 0;
-  real record_i[TONE_POINTS];
-  real record_q[TONE_POINTS];
-
   function automatic bit is_finite(real x);
     return x - x == 0.0;
   endfunction
@@ -86,41 +51,6 @@ module lna_model_tb #(
     if ($isunknown(clk)) unknown_clock++;
     if (!(is_finite(quiet_i) && is_finite(quiet_q) && is_finite(noisy_i) && is_finite(noisy_q)))
       bad_samples++;
-  endtask
-
-  function automatic real amplitude_of(real dbm);
-    return $sqrt(2.0 * RS * 1.0e-3 * 10.0 ** (dbm / 10.0));
-  endfunction
-
-  function automatic real dbm_of(real amplitude);
-    return 10.0 * $log10(amplitude ** 2 / (2.0 * RS) / 1.0e-3);
-  endfunction
-
-  // Complex amplitude of one DFT bin of the record, as a magnitude
-  function automatic real bin_amplitude(int bin, int points);
-    real re = 0.0;
-    real im = 0.0;
-    real angle;
-    for (int n = 0; n < points; n++) begin
-      angle = -2.0 * PI * real'((bin * n) % points) / real'(points);
-      re += record_i[n] * $cos(angle) - record_q[n] * $sin(angle);
-      im += record_i[n] * $sin(angle) + record_q[n] * $cos(angle);
-    end
-    return $sqrt(re ** 2 + im ** 2) / real'(points);
-  endfunction
-
-  // Tone pair at the carrier and OFFSET_BIN, settled, then recorded
-  task automatic run_tones(real carrier_amplitude, real offset_amplitude);
-    real angle;
-    for (int n = -TONE_SETTLE; n < TONE_POINTS; n++) begin
-      angle = 2.0 * PI * real'((OFFSET_BIN * n) % TONE_POINTS) / real'(TONE_POINTS);
-      step(SUPPLY, carrier_amplitude + offset_amplitude * $cos(angle),
-           offset_amplitude * $sin(angle));
-      if (n >= 0) begin
-        record_i[n] = quiet_i;
-        record_q[n] = quiet_q;
-      end
-    end
   endtask
 
   task automatic check(string name, real measured, real expected, real tolerance);
@@ -173,7 +103,7 @@ module lna_model_tb #(
           SETTLE_TOLERANCE_PERIODS * 1.0e9 / SAMPLE_RATE_HZ);
 
     // gain at the carrier
-    run_tones(amplitude, 0.0);
+    run_tones(SUPPLY, amplitude, 0.0);
     gain_db = 20.0 * $log10(bin_amplitude(0, TONE_POINTS) / amplitude);
     check("gain at carrier (dB)", gain_db, 20.0 * $log10(2.0 * quiet.gm_s * quiet.zt_ohm),
           GAIN_TOLERANCE_DB);
@@ -181,7 +111,7 @@ module lna_model_tb #(
     // two-tone IIP3, the worse side against the carrier tone
     amplitude = amplitude_of(-30.0);
     offset_hz = real'(OFFSET_BIN) * SAMPLE_RATE_HZ / real'(TONE_POINTS);
-    run_tones(amplitude, amplitude);
+    run_tones(SUPPLY, amplitude, amplitude);
     fundamental     = bin_amplitude(0, TONE_POINTS);
     intermodulation = bin_amplitude(-OFFSET_BIN, TONE_POINTS);
     if (bin_amplitude(2 * OFFSET_BIN, TONE_POINTS) > intermodulation)
@@ -199,18 +129,8 @@ module lna_model_tb #(
           - (iip3_lower > iip3_upper ? iip3_lower : iip3_upper), IIP3_TOLERANCE_DB);
 
     // output noise density in the channel
-    density = 0.0;
-    for (int average = 0; average < NOISE_AVERAGES; average++) begin
-      for (int n = 0; n < NOISE_POINTS; n++) begin
-        step(SUPPLY, 0.0, 0.0);
-        record_i[n] = noisy_i;
-        record_q[n] = noisy_q;
-      end
-      for (int bin = -CHANNEL_BINS / 2; bin < CHANNEL_BINS / 2; bin++)
-        density += bin_amplitude(bin, NOISE_POINTS) ** 2;
-    end
-    density          = density / real'(NOISE_AVERAGES * CHANNEL_BINS)
-                       * real'(NOISE_POINTS) / (2.0 * SAMPLE_RATE_HZ);
+    channel_power(SUPPLY, density);
+    density          = density / real'(CHANNEL_BINS) * real'(NOISE_POINTS) / (2.0 * SAMPLE_RATE_HZ);
     expected_density = quiet.noise_v2_hz * (quiet.gm_s * quiet.zt_ohm) ** 2;
     check("noise density (dBV2/Hz)", 10.0 * $log10(density), 10.0 * $log10(expected_density),
           NOISE_TOLERANCE_DB);

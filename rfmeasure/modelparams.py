@@ -9,7 +9,7 @@ import numpy as np
 
 from rfmeasure import noise, powerup
 from rfmeasure.common import MeasureError, grid_index
-from rfmeasure.spectrum import amplitudes, points_per_cycle, sample_window, whole_cycles
+from rfmeasure.twotone import tone_amplitudes
 
 SOURCE_OHM    = 50.0
 FIT_ERROR     = 0.02
@@ -86,14 +86,8 @@ def intercept_amplitude(fund_1, fund_2, im3_low, im3_high):
 
 
 def two_tone_intercept(time, current, f1, f2, start, stop):
-    window = sample_window(time, start, stop)
-    duration = stop - start
-    whole_cycles(abs(f2 - f1), duration, "beat")
-    frequencies = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
-    bins = [whole_cycles(frequency, duration, "tone") for frequency in frequencies]
-    points_per_cycle(window, max(bins[0], bins[1]))
-    fund_1, fund_2, im3_low, im3_high = amplitudes(np.asarray(current)[window], bins)
-    return intercept_amplitude(float(fund_1), float(fund_2), float(im3_low), float(im3_high))
+    amplitudes = tone_amplitudes(time, np.asarray(current), f1, f2, start, stop)
+    return intercept_amplitude(*(float(amplitude) for amplitude in amplitudes))
 
 
 def intercept_dbm(current_amplitude, gm, rs=SOURCE_OHM):
