@@ -223,8 +223,9 @@ core current settles within 1 % 1.08 us after the supply reaches 90 %.
 
 .. image:: plots/stability.png
 
-Input stability circle and source gain circles at 2.44 GHz, typical, from
-scikit-rf. The stability circle lies outside the Smith chart.
+Input stability circle and unilateral source gain circles at 2.44 GHz,
+typical, from scikit-rf. The stability circle lies outside the Smith chart.
+Noise circles are not drawn, because the benches give no noise parameters.
 
 .. image:: plots/source_sweep.png
 
@@ -389,8 +390,8 @@ assumed to be a 50 ohm load.
 8. Verification status
 ----------------------
 
-Both configurations were run whole with ``signoff run``, and both end in
-SIGNOFF PASS.
+Both configurations were run whole with ``signoff run`` and, with nothing
+pending, with ``signoff run --release``. Every run ends in SIGNOFF PASS.
 
 =======================  ===============  ==================================================
 Configuration            Verdict          Checks

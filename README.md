@@ -101,9 +101,12 @@ core_s21 at the four locked corners (worst 12.89 dB at ss_105C_1v62) and
 its layout fault, and ends in SIGNOFF PASS. `signoff run signoff/lna.toml`
 also ends in SIGNOFF PASS: every row, both goals and both faults pass
 (the circuit fault caught by s21, the model fault by model_s21 at 30.3 to
-32.2 dB), and signoff/pending is empty. The datasheet (doc/datasheet.rst)
-gives every figure with its run, the model's parameters at each corner
-and the typical curves.
+32.2 dB), and signoff/pending is empty. With nothing pending, `signoff run
+signoff/lna_core.toml --release` and `signoff run signoff/lna.toml
+--release` were run on the same sources and both end in SIGNOFF PASS, with
+the release bars set and no check left out. The datasheet
+(doc/datasheet.rst) gives every figure with its run, the model's
+parameters at each corner and the typical curves.
 
 ## 3. Tools
 
