@@ -118,10 +118,11 @@ the schematic unless another run is named.
      - Coarse start-up steps in powerup, and the CPU time of each bench in
        runs/bench_cpu.md.
      - make cputime: 90 CPU seconds over every bench on the schematic of
-       the first circuit, and 1,908 CPU seconds with the core extracted,
-       1,195 of them in powerup (runs/bench_cpu.md). .ci/run from a clean
-       clone with an empty HOME took 6 min 52 s on 8 cores and 2,110 CPU
-       seconds, both configurations, faults and pytest included.
+       the first circuit, and 2,089 CPU seconds with the core extracted and
+       the model bench added, 1,209 of them in powerup and 293 in the model
+       bench (runs/bench_cpu.md). .ci/run from a clean clone with an empty
+       HOME took 9 min 30 s on 8 cores and 2,976 CPU seconds, both
+       configurations, faults, the model's testbench and pytest included.
    * - SR1
      - Fast transistors with high resistors at -40 C give the least core
        current (2.2 mA estimated) and IIP3 near -19 dBm.
