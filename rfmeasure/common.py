@@ -4,6 +4,7 @@
 
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -67,3 +68,20 @@ def dbm(amplitude, load):
     if not amplitude > 0:
         raise MeasureError("tone amplitude is zero, no power in dBm exists")
     return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+# Figures as 'name = value' lines, or a message and exit status 1 when they
+# cannot all be computed or one is not finite
+def print_figures(label, compute):
+    try:
+        figures = compute()
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is {value}")
+    except Exception as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rfmeasure import modelparams, sfdr
-from rfmeasure.common import MeasureError, db20
+from rfmeasure.common import MeasureError, db20, print_figures
 from rfmeasure.wrdata import column, read_table
 
 ROOT          = Path(__file__).resolve().parent.parent
@@ -215,18 +215,7 @@ def bench():
 
 
 def main():
-    try:
-        figures = bench()
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}")
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model bench", bench)
 
 
 if __name__ == "__main__":

@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
 
 from rfmeasure import noise, powerup, stability, touchstone, twotone
+from rfmeasure.common import print_figures
 from rfmeasure.spectrum import sample_window
 from rfmeasure.wrdata import column, read_table
 
@@ -127,18 +127,7 @@ BENCHES = {"sparam": sparam, "noise": noise_figure, "twotone": two_tone, "poweru
 
 def main(arguments=None):
     options = parser().parse_args(arguments)
-    try:
-        figures = BENCHES[options.bench](options)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is {value}")
-    except Exception as error:
-        print(f"post {options.bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"post {options.bench}", lambda: BENCHES[options.bench](options))
 
 
 if __name__ == "__main__":

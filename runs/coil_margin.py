@@ -7,10 +7,8 @@
 import ast
 import math
 import operator
-import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -19,7 +17,10 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT       = Path(__file__).resolve().parent.parent
-CONFIG     = "signoff/lna.toml"
+sys.path.insert(0, str(ROOT))
+
+from runs.rerun import CONFIG, RunError, rerun, signoff_runs  # noqa: E402
+
 RECORD     = ROOT / "runs" / "coil_margin.md"
 OUT        = ROOT / "build" / "coil_margin"
 PINS       = {"rfac": ("Lg", "xlg"), "deg": ("Ls", "xls"), "drain": ("Ld", "xld")}
@@ -33,16 +34,11 @@ BISECTIONS = 4
 WORKERS    = 2
 SAME_DB    = 1e-3
 F_CENTRE   = 2.44e9
-TIME_LIMIT = 600
 
 SCALES     = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
               "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 OPERATORS  = {ast.Add: operator.add, ast.Sub: operator.sub,
               ast.Mult: operator.mul, ast.Div: operator.truediv}
-
-
-class RunError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -220,52 +216,16 @@ def read_figures(text, where):
 
 
 def base_runs(corners):
-    out = OUT / "base"
-    command = ["signoff", "sim", CONFIG, "sparam", "--corner", ",".join(corners),
-               "--samples", "0", "-j", str(WORKERS), "--out", str(out.relative_to(ROOT))]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-
-    # signoff sim also judges rows at corners that the configuration leaves out,
-    # so its exit status is not used and each corner's own line is read instead
-    folders, signed = {}, {}
-    for corner in corners:
-        folder = out / "spec" / "sparam" / corner
-        ran = re.search(rf"^sparam {corner}: s21", run.stdout, re.M)
-        if not ran or not (folder / "lna.s2p").is_file() or not (folder / "post.log").is_file():
-            raise RunError(f"signoff sim gave no sparam run at {corner}\n"
-                           f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        folders[corner] = folder
-        signed[corner] = read_figures((folder / "post.log").read_text(), folder / "post.log")
-    return folders, signed, " ".join(command)
+    folders, command = signoff_runs("sparam", corners, OUT / "base", ["lna.s2p", "post.log"], WORKERS)
+    signed = {corner: read_figures((folder / "post.log").read_text(), folder / "post.log")
+              for corner, folder in folders.items()}
+    return folders, signed, command
 
 
 def simulate(folder, pin, femtofarads):
     target = OUT / "runs" / (f"{folder.name}_{pin}_{femtofarads:g}fF" if pin else f"{folder.name}_plain")
-    shutil.rmtree(target, ignore_errors=True)
-
-    # Signoff's own results are left behind, so a run that writes nothing
-    # cannot be read as the unloaded one.
-    shutil.copytree(folder, target, ignore=shutil.ignore_patterns("*.s2p", "*.log", "*.cmd"))
-    deck = target / "run.sp"
-    if pin:
-        deck.write_text(with_capacitor(deck.read_text(), pin, femtofarads))
-    (target / ".spiceinit").write_text("set ngbehavior=hsa\n")
-
-    # The post's numerical libraries start a thread for each core, so they are
-    # held to one to keep the pool of two within two cores.
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(target), SIGNOFF_DIR=str(target),
-                       OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
-    steps = [(["ngspice", "-b", "run.sp"], target),
-             ([sys.executable, "-m", "rfmeasure.post", "sparam"], ROOT)]
-    for command, place in steps:
-        try:
-            run = subprocess.run(command, cwd=place, env=environment, capture_output=True,
-                                 text=True, timeout=TIME_LIMIT)
-        except subprocess.TimeoutExpired:
-            raise RunError(f"{' '.join(command)} timed out in {target}") from None
-        if run.returncode != 0:
-            raise RunError(f"{' '.join(command)} failed in {target}\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
-    return read_figures(run.stdout, target)
+    edits = {"run.sp": lambda deck: with_capacitor(deck, pin, femtofarads)} if pin else {}
+    return read_figures(rerun(folder, target, edits, ["sparam"]), target)
 
 
 def simulate_all(folders, jobs):

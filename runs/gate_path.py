@@ -5,33 +5,20 @@
 # bypass Cb is simulated here with an estimated inductance and gate
 # resistance between them. Writes runs/gate_path.md (make gate-path).
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
-CONFIG  = "signoff/lna.toml"
+sys.path.insert(0, str(ROOT))
+
+from runs.rerun import CONFIG, RunError, rerun, signoff_runs  # noqa: E402
+
 RECORD  = ROOT / "runs" / "gate_path.md"
 OUT     = ROOT / "build" / "gate_path"
 CORNERS = ["tt_027C_1v80", "ff_n40C_1v98"]
 CASES   = [(0.0, 0.0), (0.1e-9, 3.6), (0.2e-9, 3.6), (0.3e-9, 3.6), (0.4e-9, 3.6)]
 SHOWN   = ["s21_db", "s11_max_db", "k_min", "delta_max"]
-
-
-def base_runs():
-    run = subprocess.run(["signoff", "sim", CONFIG, "sparam", "--corner", ",".join(CORNERS),
-                          "--samples", "0", "--out", str(OUT / "base")],
-                         cwd=ROOT, capture_output=True, text=True)
-    # signoff sim also judges rows at corners that the configuration leaves out,
-    # so its exit status is not used and each corner's own line is read instead
-    folders = [OUT / "base" / "spec" / "sparam" / corner for corner in CORNERS]
-    ran = all(re.search(rf"^sparam {corner}: s21", run.stdout, re.M) for corner in CORNERS)
-    if not ran or not all((folder / "lna.s2p").is_file() for folder in folders):
-        sys.exit(f"gate_path: signoff sim failed\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return folders
 
 
 def with_gate_path(cells, inductance, resistance):
@@ -56,23 +43,12 @@ def with_gate_path(cells, inductance, resistance):
 
 def simulate(folder, case, inductance, resistance):
     target = OUT / f"{folder.name}_{case}"
-    shutil.rmtree(target, ignore_errors=True)
-    shutil.copytree(folder, target)
-    cells = target / "cells.spice"
-    cells.write_text(with_gate_path(cells.read_text(), inductance, resistance))
-    (target / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(target), SIGNOFF_DIR=str(target))
-    steps = [(["ngspice", "-b", "run.sp"], target),
-             ([sys.executable, "-m", "rfmeasure.post", "sparam"], ROOT)]
-    for command, place in steps:
-        run = subprocess.run(command, cwd=place, env=environment, capture_output=True,
-                             text=True, timeout=600)
-        if run.returncode != 0:
-            sys.exit(f"gate_path: {' '.join(command)} failed in {target}\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    edits = {"cells.spice": lambda cells: with_gate_path(cells, inductance, resistance)}
+    text = rerun(folder, target, edits, ["sparam"])
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
     missing = [name for name in SHOWN if name not in figures]
     if missing:
-        sys.exit(f"gate_path: the post printed no {', '.join(missing)} in {target}")
+        raise RunError(f"the post printed no {', '.join(missing)} in {target}")
     return figures
 
 
@@ -85,11 +61,15 @@ def main():
              "to Cb is estimated at 0.15 to 0.2 nH. 3.6 ohm is the estimated gate resistance of M2 "
              "with each finger contacted at one end.", "",
              "| corner | L (nH) | R (ohm) | " + " | ".join(SHOWN) + " |", "|---" * (len(SHOWN) + 3) + "|"]
-    for folder in base_runs():
-        for case, (inductance, resistance) in enumerate(CASES):
-            figures = simulate(folder, case, inductance, resistance)
-            lines.append(f"| {folder.name} | {inductance * 1e9:.1f} | {resistance:.1f} | "
-                         + " | ".join(figures[name] for name in SHOWN) + " |")
+    try:
+        folders, _ = signoff_runs("sparam", CORNERS, OUT / "base", ["lna.s2p"])
+        for folder in folders.values():
+            for case, (inductance, resistance) in enumerate(CASES):
+                figures = simulate(folder, case, inductance, resistance)
+                lines.append(f"| {folder.name} | {inductance * 1e9:.1f} | {resistance:.1f} | "
+                             + " | ".join(figures[name] for name in SHOWN) + " |")
+    except (RunError, ValueError, OSError) as error:
+        sys.exit(f"gate_path: {error}")
     RECORD.write_text("\n".join(lines) + "\n")
     print(RECORD.read_text())
 

@@ -137,4 +137,4 @@ The copies with no extra capacitor give the following figures against signoff's 
 | ff_n40C_1v98 | 14.9776 | 14.9776 | -13.4588 | -13.4588 |
 | ss_n40C_1v62_low | 14.3062 | 14.3062 | -13.4436 | -13.4436 |
 
-Beyond signoff's own run, the search made 270 ngspice runs, at most 2 at once. The whole run took 19.0 min of wall time and 36.4 min of CPU time. The sources were those of commit 97ec224, with local changes in circuit/lna.spice, rfmeasure/model_bench.py, rfmeasure/modelparams.py, rfmeasure/stability.py, signoff/lna.toml, signoff/pending.
+Beyond signoff's own run, the search made 270 ngspice runs, at most 2 at once. The whole run took 14.1 min of wall time and 27.5 min of CPU time. The sources were those of commit 448ea47, with local changes in rfmeasure/common.py, rfmeasure/model_bench.py, rfmeasure/post.py.
