@@ -1,80 +1,79 @@
 * ----------------------------------------------------------------------------
-* cascode_bias.spice : cascode gate divider, bypass and RF return
+* cascode_bias.spice : cascode gate divider and RF return
 * ----------------------------------------------------------------------------
 
-.subckt cascode_bias vdd vcas vss
+.subckt cascode_bias vdd vcas vss_in vss
 
 * divider, about 0.65 of vdd at 28 uA
-xr1 vdd  vcas vss sky130_fd_pr__res_high_po w=0.35 l=21.66
-xr2 vcas vss  vss sky130_fd_pr__res_high_po w=0.35 l=40.74
-
-* cascode gate bypass, 11 pF
-xcb1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The cascode gates' bypass sits beside M2 in cascode_core.
+xr1 vdd  vcas   vss_in sky130_fd_pr__res_high_po w=0.35 l=21.66
+xr2 vcas vss_in vss_in sky130_fd_pr__res_high_po w=0.35 l=40.74
 
 * RF return of the drain coil, 100 pF
-* The tank current must close here rather than through the supply wiring.
-* Fifty-five 1.8 pF units hold the 1 nH supply's share of the tank reactance
-* near 2 %, so S21 moves less than 0.3 dB between that supply and a stiff
-* rail.
-xcr1  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr2  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr3  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr4  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr5  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr6  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr7  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr8  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr9  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr11 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr12 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr13 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr14 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr15 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr16 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr17 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr18 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr19 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr20 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr21 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr22 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr23 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr24 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr25 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr26 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr27 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr28 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr29 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr30 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr31 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr32 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr33 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr34 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr35 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr36 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr37 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr38 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr39 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr40 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr41 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr42 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr43 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr44 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr45 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr46 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr47 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr48 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr49 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr50 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr51 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr52 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr53 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr54 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcr55 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The tank current must close here rather than through the supply wiring,
+* and on the tank's own ground. Each of the thirty stacks is a 30 um
+* cap_mim_m3_1 under a 26 um cap_mim_m3_2 that share the metal 4 plate on
+* vdd, so vss is the bottom plate of the lower unit and the top plate of
+* the upper one.
+xcr1a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr1b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr2a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr2b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr3a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr3b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr4a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr4b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr5a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr5b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr6a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr6b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr7a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr7b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr8a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr8b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr9a  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr9b  vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr10a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr10b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr11a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr11b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr12a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr12b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr13a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr13b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr14a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr14b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr15a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr15b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr16a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr16b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr17a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr17b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr18a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr18b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr19a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr19b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr20a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr20b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr21a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr21b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr22a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr22b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr23a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr23b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr24a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr24b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr25a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr25b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr26a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr26b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr27a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr27b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr28a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr28b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr29a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr29b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
+xcr30a vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr30b vss vdd sky130_fd_pr__cap_mim_m3_2 w=26 l=30
 
 .ends cascode_bias

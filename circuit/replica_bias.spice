@@ -2,15 +2,15 @@
 * replica_bias.spice : 1:20 replica mirror, choke and input coupling
 * ----------------------------------------------------------------------------
 
-.subckt replica_bias iref rfac rfg vcas vss
+.subckt replica_bias iref rfac rfg vcas vss_in
 
-* replica stack, 6 of the core's 120 fingers
-xmr1 mid  iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmr2 iref vcas mid vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* replica stack, one island of 16 fingers, as each of the core's twenty
+xmr1 mid  iref vss_in vss_in sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22
+xmr2 iref vcas mid    vss_in sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22
 
 * bias choke
 * about 20 kohm, so its noise share stays near 0.014 and above 10 kohm at the low corner
-xrchoke iref rfg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrchoke iref rfg vss_in sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * input coupling
 * 5 pF is -j13 ohm at 2.44 GHz, small against the gate network. The

@@ -6,75 +6,81 @@
 # Device sizes (um), as in the core's schematic
 # ----------------------------------------------------------------------------
 
-set finger_w     4.0
+set finger_w     1.5
 set finger_l     0.15
-set main_nf      60      ;# each half of M1 and of M2
-set replica_nf   6
+set island_nf    16
+set half_islands 10      ;# main islands on each side of the replica
+set cb_w         5.0
+set cb_l         1.0
+set cb_nf        60      ;# each half of the cascode gate bypass
 set choke_l      20.5
 set r1_l         21.66
 set r2_l         40.74
 set cc_side      29.0
-set cc_units     3
 set c1_side      22.67
 set c1_units     3
 set c2_side      23.37
 set c2_units     2
-set cb_side      30.0
-set cb_cols      3
-set cb_rows      2
-set cret_side    30.0
-set cret_cols    11
-set cret_rows    5
 set snub_side    10.0
 set snub_l       0.51
+set damp_l       0.51    ;# each of Cb's four damping resistors
+set cret_cols    6
+set cret_rows    5
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-# Other metal 3 keeps 1.2 um from a MIM's bottom plate and 1.34 um from its
-# capm (capm.2b, capm.11), hence the gaps around the drain bus and tap strip.
+# Input pins (rfac, iref, deg, vss_in) sit on the south edge, output and
+# supply pins (drain, tap, vdd, vss) on the east edge. Other metal 3 keeps
+# 1.34 um from a MIM's capm and other metal 4 as far from a capm2 (capm.11,
+# cap2m.11), which sets the gaps around the MIM bands.
 
-set pitch        0.48    ;# finger pitch of the MOS generator
-set bus_half     1.0     ;# half width of the rfg and vcas buses
-set array_x      4.0
-set m1_row_y     40.0
-set cc_y         2.0
-set deg_bus      {34.5 38.5}
-set drain_bus    {53.5 57.5}
-set c1_y         59.0
-set c1_bar       {54.2 56.2}
-set tap_top      88.5
-set c2_bar       {86.0 88.0}
-set c2_y         89.9
-set vdd_bar      {117.4 120.4}
-set cret_y       120.9
-set cb_x         116.0
-set cb_y         2.0
-set choke_x      104.0
-set resistor_y   2.3
-set vss_drop_x   {100.8 102.2}
-set iref_drop_x  {109.0 110.6}
-set vcas_turn_x  {111.8 114.8}
-set vss_rise_x   {212.0 218.0}
-set south_strap  {0.3 2.0}
-set snub_cap_x   86.0
-set snub_res     {89.8 48.6}
+set row_x        3.0     ;# west edge of the transistor rows
+set deg_bus      {30.6 36.0}
+set m1_row_y     36.4
+set drain_bus    {51.4 55.4}
+set band_y       56.8    ;# tap capacitors, snubber and divider
+set cret_y       83.6
+set cret_pitch   {32.8 31.6}
+set vcas_lane    {0.4 1.2}
+set vss_in_lane  {1.6 2.6}
+set rfac_bar     {26.0 28.0}
+set c2_bar       {81.0 82.6}
+set tap_strip    2.0
+
+# offsets inside a 1.5 um, 16-finger island, from its box and row centre
+set col0         0.835   ;# first source/drain column from the box edge
+set gate0        1.075   ;# first gate from the box edge
+set pitch        0.48
+set cb_col0      0.835
+set cb_pitch     1.29
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
 
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
-# generated device, box lower left at (x, y)
+# generated device, box lower left at (x, y), optionally turned first
 proc place {name device x y args} {
+    set turn ""
+    if {[lindex $args 0] in {clockwise sideways}} {
+        set turn [lindex $args 0]
+        set args [lrange $args 1 end]
+    }
     box 0um 0um 0um 0um
     magic::gencell sky130::$device $name {*}$args
     select cell $name
-    move to [format %.3fum $x] [format %.3fum $y]
+    if {$turn eq "clockwise"} {clockwise 90}
+    if {$turn eq "sideways"} {sideways}
+    move to [grid $x]um [grid $y]um
     select cell $name
     set bbox [box values]
     select clear
@@ -82,9 +88,34 @@ proc place {name device x y args} {
 }
 
 proc label_port {name layer index x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make $index
+}
+
+proc col {x1 j} {
+    return [expr {$x1 + $::col0 + $j * $::pitch}]
+}
+
+proc gate {x1 i} {
+    return [expr {$x1 + $::gate0 + $i * $::pitch}]
+}
+
+proc track {x y1 y2} {
+    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# via 2 on a source/drain strap, side -1 below the row centre, +1 above
+proc strap_via {x c side} {
+    set y1 [expr {$c + $side * 0.3}]
+    set y2 [expr {$c + $side * 0.6}]
+    rect via2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
+}
+
+proc gate_via {x c side} {
+    set y1 [expr {$c + $side * 0.885}]
+    set y2 [expr {$c + $side * 1.165}]
+    rect via2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
 }
 
 cellname rename (UNNAMED) lna_core
@@ -94,254 +125,553 @@ snap internal
 # ----------------------------------------------------------------------------
 # Transistor rows
 # ----------------------------------------------------------------------------
+# Each row holds a dummy, ten main islands, the replica, ten main islands
+# and a dummy, all the same 16-finger island, so that every finger of the
+# mirror sees the same diffusion ends and the replica the same neighbours.
+# M2's row takes the opposite source/drain cover, so that its drain faces
+# the drain bus and its source faces M1's drain.
 
-set mos {sky130_fd_pr__nfet_01v8}
-set mos_args [list w $finger_w l $finger_l guard 1 viagb 100 viagt 100]
-set row_order {
-    dummy_left    1
-    main_a        main
-    dummy_inner   1
-    replica       replica
-    dummy_outer   1
-    main_b        main
-    dummy_right   1
-}
+set mos      sky130_fd_pr__nfet_01v8
+set mos_args [list w $finger_w l $finger_l nf $island_nf guard 1 viagb 100 viagt 100]
+set islands  [expr {2 * $half_islands + 3}]
+set replica  [expr {$half_islands + 1}]
+set last     [expr {$islands - 1}]
 
-# Magic's box around a MOS or resistor cell lies 0.055 um outside its
-# drawn edge, so cells placed box to box leave 0.11 um between their rings,
-# which the ring joins below fill. The ring runs 0.265 um inside the box.
-# Source and drain metal covers only the quarter of each finger at the end
-# of its strap, so that the two never run side by side. Full-length metal
-# gave M2 95 fF from drain to source and a negative output conductance
-# above 7 GHz (Rollett K of -1.5 at 10 GHz on the extracted core).
 set y $m1_row_y
-foreach {row prefix cover} {1 m1 {viasrc -25 viadrn +25} 2 m2 {viasrc +25 viadrn -25}} {
-    set x $array_x
-    foreach {slot nf} $row_order {
-        if {$nf eq "main"} {set nf $main_nf}
-        if {$nf eq "replica"} {set nf $replica_nf}
-        set bbox [place ${prefix}_$slot $mos $x $y {*}$mos_args {*}$cover nf $nf]
-        lassign $bbox x1 y1 x2 y2
-        set device($row,$slot) [list [expr {($x1 + $x2) / 2.0}] \
-                                     [expr {($x2 - $x1) / 2.0 - 0.265}] $nf]
-        set x $x2
+foreach {row cover} {1 {viasrc -25 viadrn +25} 2 {viasrc +25 viadrn -25}} {
+    set x $row_x
+    for {set k 0} {$k < $islands} {incr k} {
+        set bbox [place m${row}_$k $mos $x $y {*}$mos_args {*}$cover]
+        set island_x($k) [lindex $bbox 0]
+        set x [lindex $bbox 2]
     }
-    set centre($row) [expr {($y1 + $y2) / 2.0}]
-    set y $y2
+    set centre($row) [expr {$y + 1.8}]
+    set y [lindex $bbox 3]
 }
-set array_x2 $x
-set c1 $centre(1)
-set c2 $centre(2)
+set island_w [expr {$island_x(1) - $island_x(0)}]
+set row_x2   $x
+set cb_y     $y
+set c1       $centre(1)
+set c2       $centre(2)
+set cell_x2  [expr {$row_x2 + 0.45}]
+set mid_x    [expr {$island_x($replica) + $island_w / 2.0}]
 
-proc column {slot_info j} {
-    lassign $slot_info cx ring nf
-    return [expr {$cx + ($j - $nf / 2.0) * $::pitch}]
+set main_a {}
+set main_b {}
+for {set k 1} {$k <= $half_islands} {incr k} {
+    lappend main_a $k
+    lappend main_b [expr {$replica + $k}]
 }
+set mains [concat $main_a $main_b]
 
-proc gate {slot_info i} {
-    return [expr {[column $slot_info $i] + $::pitch / 2.0}]
-}
+# ----------------------------------------------------------------------------
+# Diffusion ends of an island, read from the drawing
+# ----------------------------------------------------------------------------
+# The kit's model has length-of-diffusion terms that the extraction does not
+# pass, so the benches type these three numbers: sa = sb = 0.310,
+# sd = 0.330 um for every island, the replica's included.
+
+flatten -nolabels island_probe
+load island_probe
+set x1 $island_x(1)
+box [grid $x1]um [grid $m1_row_y]um [grid [expr {$x1 + $island_w}]]um [grid [expr {$m1_row_y + 3.6}]]um
+select area ndiff
+lassign [select bbox] diff_x1 dy1 diff_x2 dy2
+select clear
+select area nfet
+lassign [select bbox] gate_x1 gy1 gate_x2 gy2
+select clear
+load lna_core
+cellname delete island_probe
+set sa [expr {$gate_x1 - $diff_x1}]
+set sb [expr {$diff_x2 - $gate_x2}]
+set sd [expr {($gate_x2 - $gate_x1 - $island_nf * $finger_l) / ($island_nf - 1)}]
+puts [format "island sa = %.3f sb = %.3f sd = %.3f" $sa $sb $sd]
 
 # ----------------------------------------------------------------------------
 # Guard rings
 # ----------------------------------------------------------------------------
-# Neighbouring ring taps would stand 0.25 um apart, under the 0.27 um tap
-# spacing, so the gap between them is filled with tap as well as metal 1.
+# Magic's box around a MOS or resistor cell lies 0.055 um outside its drawn
+# edge, so cells placed box to box leave 0.11 um between their ring taps,
+# which the joins below fill with tap as well as metal 1. The ring runs
+# 0.265 um inside the box; its metal 1 lies only along the top and bottom.
 
-proc join_rings_x {left right c} {
-    set x1 [expr {[lindex $left 0] + [lindex $left 1]}]
-    set x2 [expr {[lindex $right 0] - [lindex $right 1]}]
-    rect metal1 [expr {$x1 - 0.115}] [expr {$c - 2.9}] [expr {$x2 + 0.115}] [expr {$c + 2.9}]
-    rect psubdiff [expr {$x1 - 0.085}] [expr {$c - 2.87}] [expr {$x2 + 0.085}] [expr {$c + 2.87}]
-}
-set slots {dummy_left main_a dummy_inner replica dummy_outer main_b dummy_right}
 foreach row {1 2} {
-    for {set i 0} {$i < 6} {incr i} {
-        join_rings_x $device($row,[lindex $slots $i]) \
-                     $device($row,[lindex $slots [expr {$i + 1}]]) $centre($row)
+    set c $centre($row)
+    for {set k 1} {$k < $islands} {incr k} {
+        set x $island_x($k)
+        rect metal1 [expr {$x - 0.38}] [expr {$c - 1.65}] [expr {$x + 0.38}] [expr {$c + 1.65}]
+        rect psubdiff [expr {$x - 0.35}] [expr {$c - 1.62}] [expr {$x + 0.35}] [expr {$c + 1.62}]
     }
 }
-set ring_x1 [expr {$array_x + 0.265}]
-set ring_x2 [expr {$array_x2 - 0.265}]
-rect metal1 [expr {$ring_x1 - 0.115}] [expr {$c1 - 2.9}] [expr {$ring_x1 + 0.115}] [expr {$c2 + 2.9}]
-rect metal1 [expr {$ring_x1 - 0.115}] [expr {$c1 + 2.67}] [expr {$ring_x2 + 0.115}] [expr {$c2 - 2.67}]
-rect psubdiff [expr {$ring_x1 - 0.085}] [expr {$c1 + 2.7}] [expr {$ring_x2 + 0.085}] [expr {$c2 - 2.7}]
+rect metal1 [expr {$row_x + 0.15}] [expr {$c1 + 1.42}] [expr {$row_x2 - 0.15}] [expr {$c2 - 1.42}]
+rect psubdiff [expr {$row_x + 0.18}] [expr {$c1 + 1.45}] [expr {$row_x2 - 0.18}] [expr {$c2 - 1.45}]
 
 # dummies, every terminal on the ring
 foreach row {1 2} {
     set c $centre($row)
-    foreach slot {dummy_left dummy_inner dummy_outer dummy_right} {
-        lassign $device($row,$slot) cx ring
-        rect metal1 [expr {$cx - $ring - 0.115}] [expr {$c - 2.0}] [expr {$cx - 0.105}] [expr {$c + 2.0}]
-        rect metal1 [expr {$cx + 0.105}] [expr {$c - 2.0}] [expr {$cx + $ring + 0.115}] [expr {$c + 2.0}]
-        rect metal1 [expr {$cx - 0.145}] [expr {$c + 2.16}] [expr {$cx + 0.145}] [expr {$c + 2.9}]
-        rect metal1 [expr {$cx - 0.145}] [expr {$c - 2.9}] [expr {$cx + 0.145}] [expr {$c - 2.16}]
+    foreach k [list 0 $last] {
+        set x $island_x($k)
+        rect metal1 [expr {$x + 0.15}] [expr {$c - 1.65}] [expr {$x + $island_w - 0.15}] [expr {$c + 1.65}]
     }
+    rect metal1 [lindex $vss_in_lane 0] [expr {$c - 1.65}] [expr {$row_x + 0.5}] [expr {$c + 1.65}]
 }
 
 # ----------------------------------------------------------------------------
 # Finger straps
 # ----------------------------------------------------------------------------
-# The generator leaves every finger's gate, source and drain apart and
-# contacts the gates at alternate ends. Gates therefore join on metal 1 bars
-# at both ends, and the columns on two metal 2 straps at the two ends of
-# the finger. Offsets from the row centre follow its 4 um finger.
+# The generator contacts each gate once, at alternate ends, and leaves the
+# fingers apart. Gates join on metal 1 bars at both ends, each under a
+# metal 2 bar. Source and drain metal covers only the quarter of each
+# finger at the end of its strap, so that the two never run side by side:
+# full-length metal gave M2 95 fF from drain to source in an earlier drawing.
 
-proc strap_device {slot_info c low_parity gate_vias} {
-    lassign $slot_info cx ring nf
-    set g1 [expr {[gate $slot_info 0] - 0.2}]
-    set g2 [expr {[gate $slot_info [expr {$nf - 1}]] + 0.2}]
-    foreach side {1 -1} {
-        set y1 [expr {$c + $side * 2.145}]
-        set y2 [expr {$c + $side * 2.405}]
-        rect metal1 $g1 [expr {min($y1, $y2)}] $g2 [expr {max($y1, $y2)}]
-        set y1 [expr {$c + $side * 2.125}]
-        set y2 [expr {$c + $side * 2.425}]
-        rect metal2 $g1 [expr {min($y1, $y2)}] $g2 [expr {max($y1, $y2)}]
-        foreach i $gate_vias {
-            set xg [gate $slot_info $i]
-            set y1 [expr {$c + $side * 2.145}]
-            set y2 [expr {$c + $side * 2.405}]
-            rect via1 [expr {$xg - 0.13}] [expr {min($y1, $y2)}] \
-                      [expr {$xg + 0.13}] [expr {max($y1, $y2)}]
-        }
+proc gate_bars {x1 c sides} {
+    foreach side $sides {
+        set y1 [expr {$c + $side * 0.895}]
+        set y2 [expr {$c + $side * 1.155}]
+        rect metal1 [expr {$x1 + 0.875}] [expr {min($y1, $y2)}] [expr {$x1 + 8.475}] [expr {max($y1, $y2)}]
+        rect via1 [expr {$x1 + 0.925}] [expr {min($y1, $y2)}] [expr {$x1 + 8.425}] [expr {max($y1, $y2)}]
+        set y1 [expr {$c + $side * 0.875}]
+        set y2 [expr {$c + $side * 1.175}]
+        rect metal2 [expr {$x1 + 0.875}] [expr {min($y1, $y2)}] [expr {$x1 + 8.475}] [expr {max($y1, $y2)}]
     }
-    set s1 [expr {[column $slot_info 0] - 0.2}]
-    set s2 [expr {[column $slot_info $nf] + 0.2}]
-    rect metal2 $s1 [expr {$c - 1.95}] $s2 [expr {$c - 1.0}]
-    rect metal2 $s1 [expr {$c + 1.0}] $s2 [expr {$c + 1.95}]
-    for {set j 0} {$j <= $nf} {incr j} {
-        set xc [column $slot_info $j]
+}
+
+# columns of parity low_parity take the strap below the row centre
+proc columns {x1 c low_parity} {
+    for {set j 0} {$j <= $::island_nf} {incr j} {
+        set x [col $x1 $j]
         if {$j % 2 == $low_parity} {
-            set y1 [expr {$c - 1.95}]
+            set y1 [expr {$c - 0.665}]
         } else {
-            set y1 [expr {$c + 1.05}]
+            set y1 [expr {$c + 0.2}]
         }
-        rect metal1 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] [expr {$y1 + 0.9}]
-        rect via1 [expr {$xc - 0.13}] [expr {$y1 + 0.1}] [expr {$xc + 0.13}] [expr {$y1 + 0.8}]
+        rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 0.465}]
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.07}] [expr {$x + 0.13}] [expr {$y1 + 0.395}]
     }
 }
 
-proc main_gate_vias {nf} {
-    set vias {}
-    for {set i 0} {$i < $nf} {incr i} {
-        if {$i % 8 < 4} {lappend vias $i}
-    }
-    return $vias
+proc straps {first last c} {
+    set s1 [expr {[col $::island_x($first) 0] - 0.2}]
+    set s2 [expr {[col $::island_x($last) $::island_nf] + 0.2}]
+    rect metal2 $s1 [expr {$c - 0.7}] $s2 [expr {$c - 0.2}]
+    rect metal2 $s1 [expr {$c + 0.2}] $s2 [expr {$c + 0.7}]
 }
 
-# Even columns take the lower strap in M1's row and the upper one in M2's, so
-# that one column position meets both M1's source and M2's drain, and every
-# via 2 falls between the via 1 columns of the other strap.
-foreach slot {main_a main_b} {
-    strap_device $device(1,$slot) $c1 0 [main_gate_vias $main_nf]
-    strap_device $device(2,$slot) $c2 1 [main_gate_vias $main_nf]
+foreach k [concat $mains $replica] {
+    set x $island_x($k)
+    gate_bars $x $c1 {-1 1}
+    columns $x $c1 0
+    columns $x $c2 1
 }
-strap_device $device(1,replica) $c1 0 {2 3 4 5}
-strap_device $device(2,replica) $c2 1 {0 4 5}
+foreach k $mains {
+    gate_bars $island_x($k) $c2 {-1}
+}
+gate_bars $island_x($replica) $c2 {-1 1}
+foreach half [list $main_a $main_b] {
+    straps [lindex $half 0] [lindex $half end] $c1
+    straps [lindex $half 0] [lindex $half end] $c2
+}
+straps $replica $replica $c1
+straps $replica $replica $c2
 
-# Mr1's outer sources to the ring
-lassign $device(1,replica) cx ring
-rect metal1 [expr {$cx - $ring - 0.115}] [expr {$c1 - 2.0}] \
-            [expr {[column $device(1,replica) 0] + 0.115}] [expr {$c1 + 2.0}]
-rect metal1 [expr {[column $device(1,replica) $replica_nf] - 0.115}] [expr {$c1 - 2.0}] \
-            [expr {$cx + $ring + 0.115}] [expr {$c1 + 2.0}]
+# M2's top gate bars, which become part of the vcas plate below
+foreach k $mains {
+    set x $island_x($k)
+    rect metal1 [expr {$x + 0.875}] [expr {$c2 + 0.895}] [expr {$x + 8.475}] [expr {$c2 + 1.155}]
+    rect via1 [expr {$x + 0.925}] [expr {$c2 + 0.895}] [expr {$x + 8.425}] [expr {$c2 + 1.155}]
+}
+
+# Mr1's sources to the ring at its two outer columns
+set x $island_x($replica)
+rect metal1 [expr {$x + 0.15}] [expr {$c1 - 0.665}] [expr {[col $x 0] + 0.13}] [expr {$c1 - 0.2}]
+rect metal1 [expr {[col $x $island_nf] - 0.13}] [expr {$c1 - 0.665}] [expr {$x + $island_w - 0.15}] [expr {$c1 - 0.2}]
 
 # ----------------------------------------------------------------------------
 # Metal 3 tracks
 # ----------------------------------------------------------------------------
-# In every eight columns of M1 and M2: track B carries deg down from M1's
-# source strap and drain up from M2's drain strap, track C joins M1's drain
-# to M2's source (mid), and track A joins each device's two gate bars.
+# In every island: columns 1 and 9 carry deg down from M1 and drain up
+# from M2, columns 4 and 12 join M1's drain to M2's source (mid), and gates
+# 6 and 14 join each device's two gate bars.
 
-proc track {x y1 y2} {
-    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-}
-proc strap_via {x c low} {
-    if {$low} {
-        rect via2 [expr {$x - 0.14}] [expr {$c - 1.85}] [expr {$x + 0.14}] [expr {$c - 1.1}]
-    } else {
-        rect via2 [expr {$x - 0.14}] [expr {$c + 1.1}] [expr {$x + 0.14}] [expr {$c + 1.85}]
+set deg_top  [lindex $deg_bus 1]
+set drain_y1 [lindex $drain_bus 0]
+
+foreach k $mains {
+    set x1 $island_x($k)
+    foreach j {1 9} {
+        set x [col $x1 $j]
+        track $x [expr {$deg_top - 1.0}] [expr {$c1 - 0.2}]
+        strap_via $x $c1 -1
     }
-}
-proc gate_via {x c} {
-    rect via2 [expr {$x - 0.14}] [expr {$c + 2.135}] [expr {$x + 0.14}] [expr {$c + 2.415}]
-    rect via2 [expr {$x - 0.14}] [expr {$c - 2.415}] [expr {$x + 0.14}] [expr {$c - 2.135}]
-}
-proc bus_via {x c} {
-    rect via3 [expr {$x - 0.16}] [expr {$c - 0.5}] [expr {$x + 0.16}] [expr {$c + 0.5}]
-}
-
-set deg_bottom [lindex $deg_bus 0]
-set drain_top  [lindex $drain_bus 1]
-foreach slot {main_a main_b} {
-    set bottom $device(1,$slot)
-    set top    $device(2,$slot)
-    for {set g 0} {8 * $g + 1 <= $main_nf} {incr g} {
-        set x [column $bottom [expr {8 * $g + 1}]]
-        track $x $deg_bottom [expr {$c1 - 1.0}]
+    foreach j {4 12} {
+        set x [col $x1 $j]
+        track $x [expr {$c1 + 0.2}] [expr {$c2 - 0.2}]
         strap_via $x $c1 1
-        track $x [expr {$c2 + 1.0}] $drain_top
-        strap_via $x $c2 0
+        strap_via $x $c2 -1
     }
-    for {set g 0} {8 * $g + 4 <= $main_nf} {incr g} {
-        set x [column $bottom [expr {8 * $g + 4}]]
-        track $x [expr {$c1 + 1.0}] [expr {$c2 - 1.0}]
-        strap_via $x $c1 0
+    foreach i {6 14} {
+        set x [gate $x1 $i]
+        foreach c [list $c1 $c2] {
+            track $x [expr {$c - 1.2}] [expr {$c + 1.2}]
+            gate_via $x $c -1
+            gate_via $x $c 1
+        }
+        rect via3 [expr {$x - 0.16}] [expr {$c1 - 0.4}] [expr {$x + 0.16}] [expr {$c1 + 0.4}]
+    }
+}
+
+# Drain tracks stay clear of the choke, which sits over the islands next to
+# the replica. Those islands' drains reach the bus through the strap.
+set choke_islands [list $half_islands [expr {$replica + 1}]]
+foreach k $mains {
+    if {$k in $choke_islands} continue
+    foreach j {1 9} {
+        set x [col $island_x($k) $j]
+        track $x [expr {$c2 + 0.2}] [expr {$drain_y1 + 1.5}]
         strap_via $x $c2 1
     }
-    for {set g 0} {8 * $g + 6 < $main_nf} {incr g} {
-        set x [gate $bottom [expr {8 * $g + 6}]]
-        foreach c [list $c1 $c2] {
-            track $x [expr {$c - 2.5}] [expr {$c + 2.5}]
-            gate_via $x $c
-            bus_via $x $c
-        }
-        lappend gate_tracks($slot) $x
+}
+
+# The halves of the cascode node (mid) meet on metal 2 between the rows.
+set x_a [col $island_x($half_islands) 12]
+set x_b [col $island_x([expr {$replica + 1}]) 4]
+rect metal2 [expr {$x_a - 0.3}] [expr {$c1 + 1.315}] [expr {$x_b + 0.3}] [expr {$c1 + 2.285}]
+foreach x [list $x_a $x_b] {
+    rect via2 [expr {$x - 0.14}] [expr {$c1 + 1.66}] [expr {$x + 0.14}] [expr {$c1 + 1.94}]
+}
+
+# replica: iref (Mr1's gates and Mr2's drain), mid_r and Mr2's gates
+set x1 $island_x($replica)
+set iref_track [col $x1 1]
+foreach j {1 9} {
+    set x [col $x1 $j]
+    track $x [expr {$c1 - 1.2}] [expr {$c2 + 0.7}]
+    gate_via $x $c1 -1
+    gate_via $x $c1 1
+    strap_via $x $c2 1
+}
+foreach j {4 12} {
+    set x [col $x1 $j]
+    track $x [expr {$c1 + 0.2}] [expr {$c2 - 0.2}]
+    strap_via $x $c1 1
+    strap_via $x $c2 -1
+}
+set x [gate $x1 14]
+track $x [expr {$c2 - 1.2}] [expr {$c2 + 1.2}]
+gate_via $x $c2 -1
+gate_via $x $c2 1
+set mr2_gate [gate $x1 6]
+track $mr2_gate [expr {$c2 - 1.2}] [expr {$c2 + 1.98}]
+gate_via $mr2_gate $c2 -1
+gate_via $mr2_gate $c2 1
+
+# ----------------------------------------------------------------------------
+# Cascode gate plate (vcas) and local bypass Cb
+# ----------------------------------------------------------------------------
+# Cb is a row of long-gate MOS capacitors directly over M2, inside the same
+# ring, so the bypass loop closes through the joined rings within a few
+# microns of every cascode gate. Each half's gate bar stays off the vcas
+# plate and reaches vcas through two 100 ohm resistors in parallel at the
+# row's outer end. Joined directly, 0.02 nH between M2's gates and Cb makes
+# the amplifier unstable between 20 and 40 GHz; the 25 ohm of the two halves
+# together damps that loop.
+
+set choke_w  [expr {$choke_l + 5.82}]
+set choke_x1 [expr {$mid_x - $choke_w / 2.0}]
+set choke_x2 [expr {$choke_x1 + $choke_w}]
+
+set cb_args [list w $cb_w l $cb_l nf $cb_nf guard 1 viagb 100 viagt 100]
+set cb_width [expr {$cb_nf * $cb_pitch + 1.67}]
+set bbox [place cb_a $mos [expr {$choke_x1 - 1.0 - $cb_width}] $cb_y {*}$cb_args]
+set cb_box(a) $bbox
+set bbox [place cb_b $mos [expr {$choke_x2 + 1.0}] $cb_y {*}$cb_args]
+set cb_box(b) $bbox
+
+foreach half {a b} {
+    lassign $cb_box($half) x1 y1 x2 y2
+    set cb_first [expr {$x1 + $cb_col0}]
+    set cb_last  [expr {$cb_first + $cb_nf * $cb_pitch}]
+
+    # ring joined to M2's
+    rect metal1 [expr {$x1 + 0.15}] [expr {$c2 + 1.42}] [expr {$x2 - 0.15}] [expr {$y1 + 0.38}]
+    rect psubdiff [expr {$x1 + 0.18}] [expr {$c2 + 1.45}] [expr {$x2 - 0.18}] [expr {$y1 + 0.35}]
+
+    # gate bar, clear of the vcas plate below it
+    rect metal1 [expr {$cb_first + 0.165}] [expr {$y1 + 0.645}] [expr {$cb_last - 0.165}] [expr {$y1 + 0.905}]
+    rect via1 [expr {$cb_first + 0.2}] [expr {$y1 + 0.645}] [expr {$cb_last - 0.2}] [expr {$y1 + 0.905}]
+    rect metal2 $x1 [expr {$y1 + 0.625}] $x2 [expr {$y1 + 0.925}]
+    rect metal2 $x1 [expr {$c2 + 0.875}] $x2 [expr {$y1 + 0.2}]
+
+    # sources and drains to the ring's upper side
+    for {set j 0} {$j <= $cb_nf} {incr j} {
+        set x [expr {$cb_first + $j * $cb_pitch}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y1 + 5.2}] [expr {$x + 0.13}] [expr {$y1 + 6.05}]
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 5.3}] [expr {$x + 0.13}] [expr {$y1 + 5.95}]
     }
-    for {set g 0} {8 * $g + 4 <= $main_nf} {incr g} {
-        lappend mid_tracks [column $bottom [expr {8 * $g + 4}]]
+    rect metal1 [expr {$x1 + 0.29}] [expr {$y1 + 6.69}] [expr {$x2 - 0.29}] [expr {$y1 + 6.98}]
+    rect via1 [expr {$x1 + 0.45}] [expr {$y1 + 6.705}] [expr {$x2 - 0.45}] [expr {$y1 + 6.965}]
+    rect metal2 [expr {$x1 + 0.4}] [expr {$y1 + 5.2}] [expr {$x2 - 0.4}] [expr {$y1 + 7.0}]
+}
+
+# Damping resistors Rcb, two beyond each half's outer end
+# The resistors are turned, west terminal first. On each, the terminal that
+# faces Cb takes a lower metal 2 band from the half's gate bar and the other
+# an upper band on vcas; each band crosses the other net's terminals without
+# a via.
+
+set damp_res  sky130_fd_pr__res_high_po_5p73
+set damp_args [list l $damp_l viagb 100 viagt 100]
+set damp_w    6.33    ;# turned cell, box to box
+
+# via 1 on a turned resistor's west or east terminal
+proc damp_via {x1 end y1 y2} {
+    set t1 [expr {$x1 + ($end eq "west" ? 0.89 : 3.395)}]
+    rect via1 [expr {$t1 + 0.15}] $y1 [expr {$t1 + 1.895}] $y2
+}
+
+set damp_x(a) [expr {[lindex $cb_box(a) 0] - 0.4 - 2 * $damp_w}]
+set damp_x(b) [expr {[lindex $cb_box(b) 2] + 0.4}]
+foreach {half cb_end vcas_end} {a east west b west east} {
+    set x $damp_x($half)
+    set damp_box($half) {}
+    for {set n 1} {$n <= 2} {incr n} {
+        set bbox [place rcb$half$n $damp_res $x $cb_y clockwise {*}$damp_args]
+        lappend damp_box($half) $bbox
+        set x [lindex $bbox 2]
+        lassign $bbox x1 y1 x2 y2
+
+        # ring joined to M2's
+        rect metal1 [expr {$x1 + 0.15}] [expr {$c2 + 1.42}] [expr {$x2 - 0.15}] [expr {$y1 + 0.38}]
+        rect psubdiff [expr {$x1 + 0.18}] [expr {$c2 + 1.45}] [expr {$x2 - 0.18}] [expr {$y1 + 0.35}]
+
+        # Cb side in the lower band, vcas side in the upper
+        damp_via $x1 $cb_end [expr {$y1 + 0.95}] [expr {$y1 + 2.45}]
+        damp_via $x1 $vcas_end [expr {$y1 + 4.95}] [expr {$y1 + 6.44}]
     }
 }
 
-# replica tracks (iref, xmid, Mr2's gate)
-set bottom $device(1,replica)
-set x_iref [column $bottom 1]
-track $x_iref [expr {$c1 - 2.5}] [expr {$c2 + 1.85}]
-gate_via $x_iref $c1
-strap_via $x_iref $c2 0
-set x [column $bottom 4]
-track $x [expr {$c1 + 1.0}] [expr {$c2 - 1.0}]
-strap_via $x $c1 0
-strap_via $x $c2 1
-set x [gate $bottom 2]
-track $x [expr {$c2 - 2.5}] [expr {$c2 + 2.5}]
-gate_via $x $c2
-bus_via $x $c2
+# bands of the west pair, vcas from the lane
+lassign [lindex $damp_box(a) 0] x1 y1
+set x2 [lindex $damp_box(a) 1 0]
+rect metal2 [expr {$x1 + 3.395}] [expr {$y1 + 0.625}] [lindex $cb_box(a) 0] [expr {$y1 + 2.5}]
+rect metal2 [lindex $vcas_lane 0] [expr {$y1 + 4.9}] [expr {$x2 + 2.935}] [expr {$y1 + 6.49}]
+
+# bands of the east pair, vcas dropped beyond them to M2's plate
+lassign [lindex $damp_box(b) 0] x1 y1
+set x2 [lindex $damp_box(b) 1 0]
+set x3 [lindex $damp_box(b) 1 2]
+rect metal2 [lindex $cb_box(b) 2] [expr {$y1 + 0.625}] [expr {$x2 + 2.935}] [expr {$y1 + 2.5}]
+rect metal2 [expr {$x1 + 3.395}] [expr {$y1 + 4.9}] [expr {$x3 + 1.0}] [expr {$y1 + 6.49}]
+rect metal2 [expr {$x3 + 0.2}] [expr {$c2 + 0.875}] [expr {$x3 + 1.0}] [expr {$y1 + 6.49}]
+rect metal2 [expr {$island_x([lindex $main_b end]) + 8.0}] [expr {$c2 + 0.875}] \
+            [expr {$x3 + 1.0}] [expr {$c2 + 1.175}]
+
+# vcas plate over M2's main islands, bridged over Mr2 and led west
+foreach half [list $main_a $main_b] {
+    set x1 [expr {$island_x([lindex $half 0]) + 0.875}]
+    set x2 [expr {$island_x([lindex $half end]) + 8.475}]
+    rect metal2 $x1 [expr {$c2 + 0.875}] $x2 [expr {$c2 + 1.175}]
+}
+set bridge_x1 [expr {$island_x($half_islands) + 7.7}]
+set bridge_x2 [expr {$island_x([expr {$replica + 1}]) + 1.65}]
+rect metal2 $bridge_x1 [expr {$c2 + 0.875}] [expr {$bridge_x1 + 0.775}] [expr {$c2 + 2.4}]
+rect metal2 [expr {$bridge_x2 - 0.775}] [expr {$c2 + 0.875}] $bridge_x2 [expr {$c2 + 2.4}]
+rect metal2 $bridge_x1 [expr {$c2 + 1.315}] $bridge_x2 [expr {$c2 + 2.4}]
+rect metal2 [lindex $vcas_lane 0] [expr {$c2 + 0.875}] [expr {$island_x(1) + 0.875}] [expr {$c2 + 1.6}]
+
+# Mr2's gates reach vcas only through this via.
+rect via2 [expr {$mr2_gate - 0.14}] [expr {$c2 + 1.6}] [expr {$mr2_gate + 0.14}] [expr {$c2 + 1.88}]
+
+# ----------------------------------------------------------------------------
+# Resistor terminals
+# ----------------------------------------------------------------------------
+# A turned resistor has its terminals at the west and east ends: metal 1
+# from l/2 - 0.055 to l/2 + 2.05 off the body centre, 1.005 um above its box.
+
+set res {sky130_fd_pr__res_high_po_0p35}
+set res_args {viagb 100 viagt 100}
+
+proc terminal {bbox length end} {
+    lassign $bbox x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {$y1 + 1.005}]
+    if {$end eq "east"} {
+        return [list $yc [expr {$xc + $length / 2.0 - 0.055}] [expr {$xc + $length / 2.0 + 2.05}]]
+    }
+    return [list $yc [expr {$xc - $length / 2.0 - 2.05}] [expr {$xc - $length / 2.0 + 0.055}]]
+}
+
+# via stack from a terminal up to metal N
+proc terminal_stack {term top_metal} {
+    lassign $term yc x1 x2
+    set v1 [expr {$x1 + 0.2}]
+    set v2 [expr {$x2 - 0.2}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$yc - 0.13}] [expr {$x2 - 0.1}] [expr {$yc + 0.13}]
+    rect via1 $v1 [expr {$yc - 0.13}] $v2 [expr {$yc + 0.13}]
+    rect metal2 [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
+    if {$top_metal < 3} return
+    rect via2 $v1 [expr {$yc - 0.14}] $v2 [expr {$yc + 0.14}]
+    rect metal3 [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
+    if {$top_metal < 4} return
+    rect via3 $v1 [expr {$yc - 0.16}] $v2 [expr {$yc + 0.16}]
+    rect metal4 [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
+}
+
+# ----------------------------------------------------------------------------
+# Choke (iref west, rfg east)
+# ----------------------------------------------------------------------------
+# The choke lies over Mr2 between the two halves of Cb, its ring on M2's.
+# iref leaves on metal 5 for the south edge, and rfg drops on metal 4 to
+# M1's gate bus.
+
+set bbox [place choke $res $choke_x1 $cb_y clockwise l $choke_l {*}$res_args]
+set choke_box $bbox
+rect psubdiff [expr {$choke_x1 + 0.18}] [expr {$c2 + 1.45}] [expr {$choke_x2 - 0.18}] [expr {$cb_y + 0.35}]
+
+set term [terminal $choke_box $choke_l west]
+terminal_stack $term 4
+lassign $term yc tx1 tx2
+set iref_x [expr {($tx1 + $tx2) / 2.0}]
+rect metal4 [expr {$tx1 + 0.1}] [expr {$yc - 0.3}] [expr {$iref_track + 0.2}] [expr {$yc + 0.3}]
+rect metal4 [expr {$iref_x - 0.9}] [expr {$yc - 0.9}] [expr {$iref_x + 0.9}] [expr {$yc + 0.9}]
+rect via4 [expr {$iref_x - 0.59}] [expr {$yc - 0.59}] [expr {$iref_x + 0.59}] [expr {$yc + 0.59}]
+rect metal5 [expr {$iref_x - 0.8}] 0 [expr {$iref_x + 0.8}] [expr {$yc + 0.8}]
+track $iref_track [expr {$c2 + 0.7}] [expr {$yc + 0.4}]
+rect via3 [expr {$iref_track - 0.16}] [expr {$yc - 0.16}] [expr {$iref_track + 0.16}] [expr {$yc + 0.16}]
+
+set term [terminal $choke_box $choke_l east]
+terminal_stack $term 4
+lassign $term yc tx1 tx2
+set rfg_drop [expr {($tx1 + $tx2) / 2.0}]
+rect metal4 [expr {$rfg_drop - 0.75}] [expr {$c1 - 0.9}] [expr {$rfg_drop + 0.75}] [expr {$yc + 0.3}]
+
+# ----------------------------------------------------------------------------
+# Gate bus (rfg) and source bus (deg)
+# ----------------------------------------------------------------------------
+# rfg runs on metal 4 with a metal 5 strap over M1, broken where iref
+# crosses, and Cc feeds it at three points, so that the bus adds well under
+# an ohm to the gate resistance. deg runs on its own 5.4 um metal 3 bus
+# and leaves at the middle of the row, never through the ring.
+
+set bus_x1 [expr {$island_x(1) + 0.5}]
+set bus_x2 [expr {$island_x($last) - 0.5}]
+rect metal4 $bus_x1 [expr {$c1 - 0.9}] $bus_x2 [expr {$c1 + 0.9}]
+set gap_x1 [expr {$iref_x - 2.4}]
+set gap_x2 [expr {$iref_x + 2.4}]
+rect metal5 $bus_x1 [expr {$c1 - 0.9}] $gap_x1 [expr {$c1 + 0.9}]
+rect metal5 $gap_x2 [expr {$c1 - 0.9}] $bus_x2 [expr {$c1 + 0.9}]
+foreach k $mains {
+    set x [expr {$island_x($k) + $island_w / 2.0}]
+    if {$x + 0.71 > $gap_x1 && $x - 0.71 < $gap_x2} continue
+    rect via4 [expr {$x - 0.59}] [expr {$c1 - 0.59}] [expr {$x + 0.59}] [expr {$c1 + 0.59}]
+}
+
+rect metal3 $island_x(1) [lindex $deg_bus 0] $island_x($last) [lindex $deg_bus 1]
 
 # ----------------------------------------------------------------------------
 # Input coupling Cc (rfg top, rfac bottom)
 # ----------------------------------------------------------------------------
+# Two units sit west of the pins and one east of them, turned so that its
+# bottom plate strip faces the pins. The strips meet on a metal 4 bar
+# across the pin gap.
 
 set cap {sky130_fd_pr__cap_mim_m3_1}
+set cc_w    [expr {$cc_side + 1.86}]
+set cc_pair [expr {2 * $cc_w + 1.2}]
+set cc_x2   [expr {$iref_x - 1.3}]
+set deg_x1  [expr {$iref_x + 1.2}]
+set deg_x2  [expr {$deg_x1 + 10.0}]
+set vss_in_x1 [expr {$deg_x2 + 1.0}]
+set vss_in_x2 [expr {$vss_in_x1 + 8.5}]
 
-# The generator joins a MIM array's plates only along its columns. The
-# bottom plates are filled into one metal 3 plate, and every column's top
-# plate is tied to a metal 4 bar above or below the array.
-proc join_mim {bbox side units_y} {
-    lassign $bbox x1 y1 x2 y2
-    set pitch_x [expr {$side + 3.06}]
-    set pitch_y [expr {$side + 1.6}]
-    set first_y [expr {$units_y == 1 ? $y1 + 0.2 : $y1 + 0.8}]
-    set last_y  [expr {$first_y + ($units_y - 1) * $pitch_y + $side}]
-    rect metal3 $x1 [expr {$first_y - 0.2}] $x2 [expr {$last_y + 0.2}]
-    return [list $x1 $x2 $first_y $last_y $pitch_x]
+set bbox [place cc $cap [expr {$cc_x2 - $cc_pair}] 0 w $cc_side l $cc_side nx 2 ny 1]
+set cc_box $bbox
+rect metal3 [lindex $bbox 0] [lindex $bbox 1] [lindex $bbox 2] [lindex $bbox 3]
+set bbox [place cc_east $cap [expr {$vss_in_x2 + 0.5}] 0 sideways w $cc_side l $cc_side nx 1 ny 1]
+set cc_east_box $bbox
+
+rect metal4 [expr {[lindex $cc_box 2] - 0.5}] [lindex $rfac_bar 0] \
+            [expr {[lindex $cc_east_box 0] + 0.5}] [lindex $rfac_bar 1]
+foreach xc [list [expr {[lindex $cc_box 0] + 14.7}] \
+                 [expr {[lindex $cc_box 0] + 14.7 + $cc_w + 1.2}] \
+                 [expr {[lindex $cc_east_box 0] + 16.16}]] {
+    rect metal4 [expr {$xc - 1.5}] 20.0 [expr {$xc + 1.5}] [expr {$c1 + 0.9}]
 }
-proc bar_mim {plates units_x side bar} {
+
+# deg and vss_in leave side by side through the gap
+rect metal3 $deg_x1 0 $deg_x2 [lindex $deg_bus 1]
+# The wide metal 1 stops short of the ring and meets it through narrow
+# fingers, which keeps the ring clear of the wide-metal spacing rules.
+set neck_y [expr {$c1 - 2.3}]
+rect metal1 $vss_in_x1 0 $vss_in_x2 $neck_y
+for {set x $vss_in_x1} {$x + 2.0 <= $vss_in_x2} {set x [expr {$x + 3.25}]} {
+    rect metal1 $x [expr {$neck_y - 0.1}] [expr {$x + 2.0}] [expr {$c1 - 1.42}]
+}
+rect metal2 $vss_in_x1 0 $vss_in_x2 [expr {$c1 - 1.6}]
+rect via1 [expr {$vss_in_x1 + 0.2}] 0.2 [expr {$vss_in_x2 - 0.2}] [expr {$neck_y - 0.2}]
+
+# ----------------------------------------------------------------------------
+# Drain bus
+# ----------------------------------------------------------------------------
+
+rect metal3 $island_x(1) [lindex $drain_bus 0] $cell_x2 [lindex $drain_bus 1]
+
+# ----------------------------------------------------------------------------
+# Divider (vcas between R2 and R1) and its lanes to the rows
+# ----------------------------------------------------------------------------
+
+set bbox [place r2 $res 4.0 [expr {$band_y + 0.2}] clockwise l $r2_l {*}$res_args]
+set r2_box $bbox
+set bbox [place r1 $res 4.0 [lindex $r2_box 3] clockwise l $r1_l {*}$res_args]
+set r1_box $bbox
+
+# rings joined, and to vss_in
+set y [lindex $r2_box 3]
+rect psubdiff 4.18 [expr {$y - 0.21}] [expr {[lindex $r1_box 2] - 0.18}] [expr {$y + 0.21}]
+rect metal1 4.15 [expr {[lindex $r2_box 1] + 0.29}] 4.38 [expr {[lindex $r1_box 3] - 0.29}]
+rect metal1 [lindex $vss_in_lane 0] [expr {[lindex $r2_box 1] + 0.29}] 4.38 [expr {[lindex $r1_box 3] - 0.29}]
+set lane_top [expr {[lindex $r1_box 3] - 0.29}]
+rect metal1 [lindex $vss_in_lane 0] [expr {$c1 - 1.65}] [lindex $vss_in_lane 1] $lane_top
+
+# vcas at the west ends
+set low  [terminal $r2_box $r2_l west]
+set high [terminal $r1_box $r1_l west]
+terminal_stack $low 2
+terminal_stack $high 2
+rect metal2 [expr {[lindex $low 1] + 0.1}] [expr {[lindex $low 0] - 0.3}] \
+            [expr {[lindex $low 2] - 0.1}] [expr {[lindex $high 0] + 0.3}]
+rect metal2 [lindex $vcas_lane 0] [expr {[lindex $low 0] - 0.3}] \
+            [expr {[lindex $low 1] + 0.1}] [expr {[lindex $low 0] + 0.3}]
+rect metal2 [lindex $vcas_lane 0] [expr {$c2 + 0.875}] [lindex $vcas_lane 1] [expr {[lindex $low 0] + 0.3}]
+
+# R2's east end to its ring (vss_in), R1's east end up to vdd
+set term [terminal $r2_box $r2_l east]
+lassign $term yc tx1 tx2
+rect metal1 [expr {$tx2 - 0.1}] [expr {$yc - 0.125}] [expr {[lindex $r2_box 2] - 0.15}] [expr {$yc + 0.125}]
+set term [terminal $r1_box $r1_l east]
+terminal_stack $term 4
+lassign $term yc tx1 tx2
+set vdd_drop [expr {($tx1 + $tx2) / 2.0}]
+rect metal4 [expr {$vdd_drop - 0.75}] [expr {$yc - 0.3}] [expr {$vdd_drop + 0.75}] [expr {$cret_y + 1.0}]
+
+# ----------------------------------------------------------------------------
+# Tap capacitors C1 (drain top, tap bottom) and C2 (tap top, vss bottom)
+# ----------------------------------------------------------------------------
+
+# The generator joins a MIM array's plates only along its columns, so the
+# bottom plates are filled into one metal 3 plate, and every unit's top
+# plate is tied to a metal 4 bar above or below the array.
+proc join_mim {bbox side} {
+    lassign $bbox x1 y1 x2 y2
+    rect metal3 $x1 $y1 $x2 $y2
+    return [list $x1 $x2 [expr {$y1 + 0.2}] [expr {$y1 + 0.2 + $side}] [expr {$side + 3.06}]]
+}
+proc bar_mim {plates units side bar} {
     lassign $plates x1 x2 first_y last_y pitch_x
     lassign $bar b1 b2
-    rect metal4 $x1 $b1 $x2 $b2
-    for {set i 0} {$i < $units_x} {incr i} {
+    for {set i 0} {$i < $units} {incr i} {
         set xm [expr {$x1 + 0.2 + $i * $pitch_x + $side / 2.0}]
         if {$b1 > $last_y} {
             rect metal4 [expr {$xm - 1.0}] [expr {$last_y - 1.0}] [expr {$xm + 1.0}] $b2
@@ -351,250 +681,126 @@ proc bar_mim {plates units_x side bar} {
     }
 }
 
-set bbox [place cc $cap $array_x $cc_y w $cc_side l $cc_side nx $cc_units ny 1]
-set cc_plates [join_mim $bbox $cc_side 1]
-set cc_top [lindex $cc_plates 3]
-bar_mim $cc_plates $cc_units $cc_side [list [expr {$cc_top + 0.7}] [expr {$cc_top + 2.7}]]
-set cc_box $bbox
-
-# ----------------------------------------------------------------------------
-# Source (deg) and drain buses
-# ----------------------------------------------------------------------------
-# deg leaves M1 on its own 4 um metal 3 bus, never through the ring. From
-# the far fingers to the pin it runs about 80 um (0.08 nH at 1 nH/mm), and
-# fed evenly along its length it adds about 0.04 nH in series with Ls, which
-# the extraction leaves out.
-
-rect metal3 0 [lindex $deg_bus 0] [expr {$array_x2 - 2.0}] [lindex $deg_bus 1]
-rect metal3 0 [lindex $drain_bus 0] [expr {$array_x + 85.0}] [lindex $drain_bus 1]
-
-# ----------------------------------------------------------------------------
-# Gate buses
-# ----------------------------------------------------------------------------
-# Each half of M1 has its own rfg bus, and both drop over the deg bus to
-# Cc's top plates, so that Mr1 keeps the metal 4 between them for iref.
-
-foreach slot {main_a main_b} {
-    set xs $gate_tracks($slot)
-    set x1 [expr {[lindex $xs 0] - 1.0}]
-    set x2 [expr {[lindex $xs end] + 1.0}]
-    rect metal4 $x1 [expr {$c1 - $bus_half}] $x2 [expr {$c1 + $bus_half}]
-    set xm [lindex $device(1,$slot) 0]
-    rect metal4 [expr {$xm - 1.5}] [expr {$cc_top + 0.7}] [expr {$xm + 1.5}] $c1
-}
-set rfg_east [expr {[lindex $gate_tracks(main_b) end] + 1.0}]
-
-set vcas_west [expr {[lindex $gate_tracks(main_a) 0] - 1.0}]
-rect metal4 $vcas_west [expr {$c2 - $bus_half}] [lindex $vcas_turn_x 1] [expr {$c2 + $bus_half}]
-
-# The halves of the cascode node (mid) meet on metal 4 between the rfg and
-# vcas buses, 1.4 um off each to keep M1's added gate-drain capacitance small.
-set mid_y [expr {($c1 + $c2) / 2.0}]
-rect metal4 [expr {[lindex $mid_tracks 0] - 0.5}] [expr {$mid_y - 0.6}] \
-            [expr {[lindex $mid_tracks end] + 0.5}] [expr {$mid_y + 0.6}]
-foreach x $mid_tracks {
-    rect via3 [expr {$x - 0.16}] [expr {$mid_y - 0.5}] [expr {$x + 0.16}] [expr {$mid_y + 0.5}]
-}
-
-# Metal 4 around Mr1 carries rfg, mid and vcas, so iref leaves on metal 5.
-rect metal4 [expr {$x_iref - 0.8}] [expr {$c1 - 0.8}] [expr {$x_iref + 2.4}] [expr {$c1 + 0.8}]
-bus_via $x_iref $c1
-rect via4 [expr {$x_iref + 0.9}] [expr {$c1 - 0.59}] [expr {$x_iref + 2.08}] [expr {$c1 + 0.59}]
-set iref_x1 [expr {$x_iref + 0.7}]
-rect metal5 $iref_x1 [expr {$c1 - 0.8}] [expr {$x_iref + 2.3}] [expr {$c2 + 0.8}]
-rect metal5 $iref_x1 [expr {$c2 - 0.8}] [lindex $iref_drop_x 1] [expr {$c2 + 0.8}]
-rect metal5 [lindex $iref_drop_x 0] 0 [lindex $iref_drop_x 1] [expr {$c2 + 0.8}]
-
-# ----------------------------------------------------------------------------
-# Tap capacitors C1 (drain top, tap bottom) and C2 (tap top, vss bottom)
-# ----------------------------------------------------------------------------
-
-set bbox [place c1 $cap $array_x $c1_y w $c1_side l $c1_side nx $c1_units ny 1]
-set c1_plates [join_mim $bbox $c1_side 1]
-bar_mim $c1_plates $c1_units $c1_side $c1_bar
-rect via3 [expr {$array_x + 1.0}] [expr {[lindex $c1_bar 0] + 0.2}] \
-          [expr {[lindex $bbox 2] - 1.0}] [expr {[lindex $c1_bar 1] - 0.2}]
+set c1_w [expr {$c1_units * ($c1_side + 3.06) - 1.2}]
+set bbox [place c1 $cap [expr {$cell_x2 - $c1_w}] $band_y w $c1_side l $c1_side nx $c1_units ny 1]
 set c1_box $bbox
+set c1_plates [join_mim $bbox $c1_side]
+set drain_bar [list [expr {[lindex $drain_bus 1] - 2.0}] [lindex $drain_bus 1]]
+bar_mim $c1_plates $c1_units $c1_side $drain_bar
 
-set bbox [place c2 $cap $array_x $c2_y w $c2_side l $c2_side nx $c2_units ny 1]
-set c2_plates [join_mim $bbox $c2_side 1]
-bar_mim $c2_plates $c2_units $c2_side $c2_bar
+set c2_w [expr {$c2_units * ($c2_side + 3.06) - 1.2}]
+set bbox [place c2 $cap [expr {[lindex $c1_box 0] - 2.0 - $c2_w}] $band_y w $c2_side l $c2_side nx $c2_units ny 1]
 set c2_box $bbox
+set c2_plates [join_mim $bbox $c2_side]
+bar_mim $c2_plates $c2_units $c2_side $c2_bar
 
 # tap strip above C1's plate, under C2's bar
-rect metal3 $array_x [lindex $c1_box 3] [lindex $c2_box 2] $tap_top
-rect via3 [expr {$array_x + 1.0}] [expr {[lindex $c2_bar 0] + 0.2}] \
-          [expr {[lindex $c2_box 2] - 1.0}] [expr {[lindex $c2_bar 1] - 0.2}]
+rect metal3 [lindex $c1_box 0] [lindex $c1_box 3] $cell_x2 [expr {[lindex $c1_box 3] + $tap_strip}]
+rect metal4 [lindex $c2_box 0] [lindex $c2_bar 0] [expr {[lindex $c1_box 2] - 1.0}] [lindex $c2_bar 1]
+rect via3 [expr {[lindex $c1_box 0] + 1.0}] [expr {[lindex $c2_bar 0] + 0.2}] \
+          [expr {[lindex $c1_box 2] - 1.0}] [expr {[lindex $c1_box 3] + $tap_strip - 0.2}]
 
-# ----------------------------------------------------------------------------
-# RF return Cret (vdd top, vss bottom) and cascode bypass Cb (vcas top)
-# ----------------------------------------------------------------------------
-
-set bbox [place cret $cap $array_x $cret_y w $cret_side l $cret_side nx $cret_cols ny $cret_rows]
-set cret_plates [join_mim $bbox $cret_side $cret_rows]
-bar_mim $cret_plates $cret_cols $cret_side $vdd_bar
-rect metal4 0 [lindex $vdd_bar 0] $array_x [lindex $vdd_bar 1]
-set cret_box $bbox
-
-# C2's bottom plate joins Cret's under the vdd bar
-rect metal3 $array_x [lindex $c2_box 3] [lindex $c2_box 2] [expr {[lindex $cret_plates 2] - 0.2}]
-
-set bbox [place cb $cap $cb_x $cb_y w $cb_side l $cb_side nx $cb_cols ny $cb_rows]
-set cb_plates [join_mim $bbox $cb_side $cb_rows]
-set cb_bar [list [expr {[lindex $bbox 3] + 0.5}] [expr {[lindex $bbox 3] + 2.5}]]
-bar_mim $cb_plates $cb_cols $cb_side $cb_bar
-rect metal4 [lindex $vcas_turn_x 0] [lindex $cb_bar 0] [lindex $bbox 0] [lindex $cb_bar 1]
-rect metal4 [lindex $vcas_turn_x 0] [expr {$c2 - $bus_half}] [lindex $vcas_turn_x 1] [lindex $cb_bar 1]
-set cb_box $bbox
-
-# ----------------------------------------------------------------------------
-# Choke and divider
-# ----------------------------------------------------------------------------
-
-set res {sky130_fd_pr__res_high_po_0p35}
-set res_args {viagb 100 viagt 100}
-set bbox [place choke $res $choke_x $resistor_y l $choke_l {*}$res_args]
-set choke_box $bbox
-set bbox [place r2 $res [lindex $choke_box 2] $resistor_y l $r2_l {*}$res_args]
-set r2_box $bbox
-set bbox [place r1 $res [lindex $choke_box 2] [lindex $r2_box 3] l $r1_l {*}$res_args]
-set r1_box $bbox
-
-# terminal metal 1 from l/2 - 0.055 to l/2 + 2.05 off the body centre
-proc terminal {bbox length end} {
-    lassign $bbox x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    if {$end eq "top"} {
-        return [list $xc [expr {$yc + $length / 2.0 - 0.055}] [expr {$yc + $length / 2.0 + 2.05}]]
-    }
-    return [list $xc [expr {$yc - $length / 2.0 - 2.05}] [expr {$yc - $length / 2.0 + 0.055}]]
-}
-
-# via stack from a terminal up to metal N
-proc terminal_stack {term top_metal} {
-    lassign $term xc y1 y2
-    set v1 [expr {$y1 + 0.2}]
-    set v2 [expr {$y2 - 0.2}]
-    rect metal1 [expr {$xc - 0.13}] [expr {$y1 + 0.1}] [expr {$xc + 0.13}] [expr {$y2 - 0.1}]
-    rect via1 [expr {$xc - 0.13}] $v1 [expr {$xc + 0.13}] $v2
-    rect metal2 [expr {$xc - 0.3}] [expr {$y1 + 0.1}] [expr {$xc + 0.3}] [expr {$y2 - 0.1}]
-    if {$top_metal < 3} return
-    rect via2 [expr {$xc - 0.14}] $v1 [expr {$xc + 0.14}] $v2
-    rect metal3 [expr {$xc - 0.3}] [expr {$y1 + 0.1}] [expr {$xc + 0.3}] [expr {$y2 - 0.1}]
-    if {$top_metal < 4} return
-    rect via3 [expr {$xc - 0.16}] $v1 [expr {$xc + 0.16}] $v2
-    rect metal4 [expr {$xc - 0.3}] [expr {$y1 + 0.1}] [expr {$xc + 0.3}] [expr {$y2 - 0.1}]
-}
-
-# rings to vss, joined to each other and tied down to the south strap
-set edge [lindex $choke_box 2]
-set top [expr {[lindex $choke_box 3] - 0.265}]
-rect psubdiff [expr {$edge - 0.35}] [expr {$resistor_y + 0.18}] [expr {$edge + 0.35}] [expr {$top + 0.085}]
-set edge [lindex $r2_box 3]
-set x1 [expr {[lindex $r2_box 0] + 0.18}]
-set x2 [expr {[lindex $r2_box 2] - 0.18}]
-rect metal1 $x1 [expr {$edge - 0.38}] $x2 [expr {$edge + 0.38}]
-rect psubdiff $x1 [expr {$edge - 0.35}] $x2 [expr {$edge + 0.35}]
-set tie_x1 [expr {[lindex $choke_box 0] + 0.2}]
-set tie_x2 [expr {[lindex $r2_box 2] - 0.2}]
-rect metal1 $tie_x1 1.0 $tie_x2 [expr {$resistor_y + 0.38}]
-rect via1 [expr {$tie_x1 + 0.2}] 1.15 [expr {$tie_x2 - 0.2}] 1.9
-rect metal2 $tie_x1 1.0 $tie_x2 2.1
-rect via2 [expr {$tie_x1 + 0.2}] 1.1 [expr {$tie_x2 - 0.2}] 1.75
-
-# choke, rfg at the top and iref at the bottom
-set term [terminal $choke_box $choke_l top]
-terminal_stack $term 4
-set xc [lindex $term 0]
-rect metal4 [expr {$xc - 1.0}] [expr {[lindex $term 1] + 0.1}] [expr {$xc + 1.0}] [expr {$c1 + $bus_half}]
-rect metal4 $rfg_east [expr {$c1 - $bus_half}] [expr {$xc + 1.0}] [expr {$c1 + $bus_half}]
-set term [terminal $choke_box $choke_l bottom]
-terminal_stack $term 4
-set xc [lindex $term 0]
-rect metal4 [expr {$xc - 0.75}] 0.4 [expr {$xc + 0.75}] [expr {[lindex $term 2] - 0.1}]
-rect via4 [expr {$xc - 0.59}] 0.5 [expr {$xc + 0.59}] 1.68
-rect metal5 [expr {$xc - 0.8}] 0 [lindex $iref_drop_x 1] 1.8
-
-# divider, vss below R2, vcas between R2 and R1, vdd above R1
-set term [terminal $r2_box $r2_l bottom]
-terminal_stack $term 2
-set xc [lindex $term 0]
-rect metal2 [expr {$xc - 0.3}] 1.0 [expr {$xc + 0.3}] [expr {[lindex $term 2] - 0.1}]
-set low [terminal $r2_box $r2_l top]
-set high [terminal $r1_box $r1_l bottom]
-terminal_stack $low 2
-terminal_stack $high 4
-set y_high [expr {([lindex $high 1] + [lindex $high 2]) / 2.0}]
-rect metal4 [expr {$xc - 0.3}] [expr {min($y_high, $c2)}] [expr {$xc + 0.3}] [expr {max($y_high, $c2)}]
-rect metal2 [expr {$xc - 0.3}] [expr {[lindex $low 1] + 0.1}] [expr {$xc + 0.3}] [expr {[lindex $high 2] - 0.1}]
-set term [terminal $r1_box $r1_l top]
-terminal_stack $term 4
-rect metal4 [expr {$xc - 1.0}] [expr {[lindex $term 1] + 0.1}] [expr {$xc + 1.0}] [lindex $vdd_bar 0]
+# C2's bottom plate up into Cret's
+rect metal3 [lindex $c2_box 0] [lindex $c2_box 3] [lindex $c2_box 2] $cret_y
 
 # ----------------------------------------------------------------------------
 # Drain snubber Csnub (drain top, snub bottom) and Rsnub
 # ----------------------------------------------------------------------------
 
-set bbox [place csnub $cap $snub_cap_x $c1_y w $snub_side l $snub_side nx 1 ny 1]
-set snub_plates [join_mim $bbox $snub_side 1]
-set snub_plate_y [lindex $snub_plates 2]
-set xm [expr {[lindex $bbox 0] + 0.2 + $snub_side / 2.0}]
+set bbox [place csnub $cap [expr {[lindex $c2_box 0] - 2.2 - $snub_side - 1.86}] $band_y \
+          w $snub_side l $snub_side nx 1 ny 1]
+set csnub_box $bbox
+set snub_plates [join_mim $bbox $snub_side]
+bar_mim $snub_plates 1 $snub_side $drain_bar
 
-# top plate on C1's bar
-rect metal4 [lindex $c1_box 2] [lindex $c1_bar 0] [expr {$xm + 1.0}] [lindex $c1_bar 1]
-rect metal4 [expr {$xm - 1.0}] [lindex $c1_bar 0] [expr {$xm + 1.0}] [expr {$snub_plate_y + 1.0}]
+# drain bar over the bus
+set bar_x1 [expr {[lindex $csnub_box 0] + 0.2 + $snub_side / 2.0 - 1.0}]
+rect metal4 $bar_x1 [lindex $drain_bar 0] [expr {$cell_x2 - 1.0}] [lindex $drain_bar 1]
+rect via3 [expr {$bar_x1 + 0.2}] [expr {[lindex $drain_bar 0] + 0.2}] \
+          [expr {$cell_x2 - 1.2}] [expr {[lindex $drain_bar 1] - 0.2}]
 
 # Rsnub is drawn 0.01 um longer than the kit's 0.5 um minimum. Magic takes
 # the 0.08 um contact surround off each end of a high-po body and flags a body
 # under 0.35 um, so a 0.5 um resistor fails its full rules.
-set bbox [place rsnub sky130_fd_pr__res_high_po_5p73 {*}$snub_res l $snub_l viagb 100]
+set rsnub_x [expr {[lindex $csnub_box 0] - 2.2 - 7.39}]
+set bbox [place rsnub sky130_fd_pr__res_high_po_5p73 $rsnub_x [expr {$band_y + 0.2}] l $snub_l viagb 100 viagt 100]
+set rsnub_box $bbox
+lassign $bbox x1 y1 x2 y2
 
-# upper terminal to the bottom plate
-set term [terminal $bbox $snub_l top]
-terminal_stack $term 3
-set xc [lindex $term 0]
-rect metal3 [expr {$xc - 1.0}] [expr {[lindex $term 1] + 0.1}] [expr {$xc + 1.0}] [expr {$snub_plate_y + 0.3}]
+# lower terminal to Csnub's bottom plate, upper terminal to the ring on vss_in
+foreach {t1 t2} [list [expr {$y1 + 0.89}] [expr {$y1 + 2.935}] [expr {$y1 + 3.395}] [expr {$y1 + 5.44}]] {
+    rect metal1 [expr {$x1 + 0.85}] $t1 [expr {$x1 + 6.54}] $t2
+    rect via1 [expr {$x1 + 1.0}] [expr {$t1 + 0.1}] [expr {$x1 + 6.39}] [expr {$t2 - 0.1}]
+    rect metal2 [expr {$x1 + 0.9}] [expr {$t1 + 0.05}] [expr {$x1 + 6.49}] [expr {$t2 - 0.05}]
+    rect via2 [expr {$x1 + 1.0}] [expr {$t1 + 0.15}] [expr {$x1 + 6.39}] [expr {$t2 - 0.15}]
+    rect metal3 [expr {$x1 + 0.9}] [expr {$t1 + 0.05}] [expr {$x1 + 6.49}] [expr {$t2 - 0.05}]
+}
+rect metal3 [expr {$x1 + 0.9}] [expr {$y1 + 0.94}] [expr {[lindex $csnub_box 0] + 0.5}] [expr {$y1 + 2.885}]
+rect metal1 [expr {$x1 + 0.85}] [expr {$y1 + 5.0}] [expr {$x1 + 6.54}] [expr {$y2 - 0.15}]
 
-# lower terminal and ring to vss
-set term [terminal $bbox $snub_l bottom]
-terminal_stack $term 2
-rect metal1 [expr {$xc - 0.3}] [expr {[lindex $bbox 1] + 0.15}] [expr {$xc + 0.3}] [expr {[lindex $term 1] + 0.2}]
+# ring to vss_in, along R2's
+rect metal1 [expr {[lindex $r2_box 2] - 0.38}] [expr {$y1 + 0.15}] [expr {$x1 + 0.4}] [expr {$y1 + 0.5}]
 
 # ----------------------------------------------------------------------------
-# vss
+# RF return Cret: thirty stacked pairs (vdd and vss)
 # ----------------------------------------------------------------------------
-# The array's rings reach the south strap on metal 2, which joins Cb's plate
-# and rises at the east edge into Cret's plate.
+# Each stack is a 30 um cap_mim_m3_1 (contacts on its west 40 %) under a
+# 26 um cap_mim_m3_2 (contacts on its east 40 %), both from the same corner.
+# They share the metal 4 plate on vdd. vss is the lower bottom plate (metal
+# 3, and its metal 4 strip on the east edge) and the upper top plate (metal
+# 5). The upper unit's own metal 5 strip on vdd runs beside its top plate,
+# so each column's top plates join on a metal 5 spine that meets the metal 4
+# strips by via 4 above the array, outside every stack.
 
-rect metal1 [expr {$ring_x2 - 0.115}] [expr {$c1 - 2.9}] [expr {$array_x2 + 1.4}] [expr {$c2 + 2.9}]
-rect via1 [expr {$array_x2 + 0.1}] [expr {$c1 - 2.5}] [expr {$array_x2 + 1.2}] [expr {$c2 + 2.5}]
-rect metal2 [expr {$array_x2 - 0.1}] [expr {$c1 - 2.6}] [lindex $vss_drop_x 1] [expr {$c2 + 2.6}]
-rect metal2 [lindex $vss_drop_x 0] [lindex $south_strap 0] [lindex $vss_drop_x 1] [expr {$c2 + 2.6}]
-rect via2 [expr {[lindex $vss_drop_x 0] + 0.1}] 0.5 [expr {[lindex $vss_drop_x 1] - 0.1}] 1.8
-rect metal3 [expr {[lindex $vss_drop_x 0] - 0.4}] [lindex $south_strap 0] \
-            [lindex $vss_rise_x 1] [lindex $south_strap 1]
-rect metal3 [lindex $cb_box 0] [lindex $south_strap 0] [lindex $cb_box 2] [expr {[lindex $cb_box 1] + 0.6}]
-rect metal3 [lindex $vss_rise_x 0] [lindex $south_strap 0] [lindex $vss_rise_x 1] \
-            [expr {[lindex $cret_plates 2] - 0.2}]
+lassign $cret_pitch cret_dx cret_dy
+set cret_x [expr {$cell_x2 - (($cret_cols - 1) * $cret_dx + 34.14)}]
+set cret_top [expr {$cret_y + ($cret_rows - 1) * $cret_dy}]
+set cap2 {sky130_fd_pr__cap_mim_m3_2}
+for {set col 0} {$col < $cret_cols} {incr col} {
+    set cx [expr {$cret_x + $col * $cret_dx}]
+    for {set row 0} {$row < $cret_rows} {incr row} {
+        set sy [expr {$cret_y + $row * $cret_dy}]
+        place cret_lo_${col}_$row $cap $cx $sy w 30 l 30 ccov +40
+        place cret_up_${col}_$row $cap2 $cx $sy w 26 l 30 ccov -40
+    }
+
+    # vdd: metal 4 plate and metal 5 strip along the column
+    rect metal4 $cx $cret_y [expr {$cx + 29.49}] [expr {$cret_top + 30.805}]
+    rect metal5 [expr {$cx + 28.0}] $cret_y [expr {$cx + 29.6}] [expr {$cret_top + 30.81}]
+
+    # vss: metal 5 spine, and a via 4 pad on the top stack's metal 4 strip
+    rect metal5 [expr {$cx + 15.84}] [expr {$cret_y + 0.485}] [expr {$cx + 26.32}] [expr {$cret_top + 32.41}]
+    rect metal4 [expr {$cx + 29.9}] [expr {$cret_top + 30.3}] [expr {$cx + 31.84}] [expr {$cret_top + 34.01}]
+    rect via4 [expr {$cx + 30.26}] [expr {$cret_top + 32.62}] [expr {$cx + 31.44}] [expr {$cret_top + 33.8}]
+}
+set cret_x2 [expr {$cret_x + ($cret_cols - 1) * $cret_dx + 31.84}]
+rect metal5 [expr {$cret_x + 15.84}] [expr {$cret_top + 32.41}] $cret_x2 [expr {$cret_top + 34.01}]
+rect metal3 $cret_x $cret_y $cell_x2 [expr {$cret_top + 30.4}]
+
+# vdd columns joined in the row gaps and along the east edge
+for {set row 0} {$row < $cret_rows - 1} {incr row} {
+    set sy [expr {$cret_y + $row * $cret_dy}]
+    rect metal4 $cret_x [expr {$sy + 30.64}] $cell_x2 [expr {$sy + 31.36}]
+}
+set vdd_x1 [expr {$cret_x2 + 0.3}]
+rect metal4 $vdd_x1 $cret_y $cell_x2 [expr {$cret_top + 30.805}]
 
 # ----------------------------------------------------------------------------
 # Ports, in the schematic's order
 # ----------------------------------------------------------------------------
 
-set mid_cc [expr {([lindex $cc_box 1] + [lindex $cc_box 3]) / 2.0}]
-rect metal3 0 [expr {$mid_cc - 3.0}] $array_x [expr {$mid_cc + 3.0}]
-label_port rfac metal3 1 0 [expr {$mid_cc - 3.0}] 2.0 [expr {$mid_cc + 3.0}]
-label_port deg metal3 2 0 [lindex $deg_bus 0] 2.0 [lindex $deg_bus 1]
-label_port drain metal3 3 0 [lindex $drain_bus 0] 2.0 [lindex $drain_bus 1]
-set mid_c1 [expr {([lindex $c1_box 1] + [lindex $c1_box 3]) / 2.0}]
-rect metal3 0 [expr {$mid_c1 - 3.0}] $array_x [expr {$mid_c1 + 3.0}]
-label_port tap metal3 4 0 [expr {$mid_c1 - 3.0}] 2.0 [expr {$mid_c1 + 3.0}]
-label_port iref metal5 5 [lindex $iref_drop_x 0] 0 [lindex $iref_drop_x 1] 1.6
-label_port vdd metal4 6 0 [lindex $vdd_bar 0] 2.0 [lindex $vdd_bar 1]
-set mid_cret [expr {([lindex $cret_box 1] + [lindex $cret_box 3]) / 2.0}]
-rect metal3 0 [expr {$mid_cret - 3.0}] $array_x [expr {$mid_cret + 3.0}]
-label_port vss metal3 7 0 [expr {$mid_cret - 3.0}] 2.0 [expr {$mid_cret + 3.0}]
+set rfac_x [expr {[lindex $cc_box 0] + 20.0}]
+label_port rfac   metal3 1 $rfac_x 0 [expr {$rfac_x + 10.0}] 1.0
+label_port deg    metal3 2 $deg_x1 0 $deg_x2 1.0
+label_port drain  metal3 3 [expr {$cell_x2 - 1.0}] [lindex $drain_bus 0] $cell_x2 [lindex $drain_bus 1]
+set tap_y [expr {([lindex $c1_box 1] + [lindex $c1_box 3]) / 2.0}]
+label_port tap    metal3 4 [expr {$cell_x2 - 1.0}] [expr {$tap_y - 5.0}] $cell_x2 [expr {$tap_y + 5.0}]
+label_port iref   metal5 5 [expr {$iref_x - 0.8}] 0 [expr {$iref_x + 0.8}] 1.6
+set vdd_y [expr {$cret_y + 2.5 * $cret_dy}]
+label_port vdd    metal4 6 [expr {$cell_x2 - 1.0}] [expr {$vdd_y - 10.0}] $cell_x2 [expr {$vdd_y + 10.0}]
+set vss_y [expr {$cret_y + 1.0 * $cret_dy}]
+label_port vss    metal3 7 [expr {$cell_x2 - 1.0}] [expr {$vss_y - 10.0}] $cell_x2 [expr {$vss_y + 10.0}]
+label_port vss_in metal2 8 $vss_in_x1 0 $vss_in_x2 1.0
 
 # ----------------------------------------------------------------------------
 # Output
