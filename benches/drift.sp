@@ -20,9 +20,11 @@ lsup  vsw  vdd 1n
 * fingers below probe inner nets of the core. Keep these lines equal to the
 * top cell.
 xinput rfin  rfac deg 0                  lna_input
-xcore  rfac  deg  drain rfout iref vdd 0 lna_core
+xcore  rfac  deg  drain rfout iref vdd 0 0 lna_core
 xtank  drain rfout vdd 0                 lna_tank
 xbias  vdd   iref 0                      cgm_bias
+gcouple_lg rfac xinput.xlg.mid drain xtank.xld.mid {coil_coupling*8/(6.283185307*2.44e9*sqrt(lg*ld))}
+gcouple_ld vdd  xtank.xld.mid  rfin  xinput.xlg.mid {coil_coupling*8/(6.283185307*2.44e9*sqrt(lg*ld))}
 
 * ports, 50 ohm
 vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50

@@ -13,7 +13,7 @@ vsup  vsrc 0 dc {vdd}
 rsup  vsrc vsw 0.5
 lsup  vsw  vdd 1n
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 0 lna
 
 * source and load
 * Both are noiseless, so the post adds the source's own 290 K noise and a

@@ -18,7 +18,7 @@ vsup  vsrc 0 pwl(0 0 1u {vdd})
 rsup  vsrc vsw 0.5
 lsup  vsw  vdd 1n
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 0 lna
 
 * source and load, 50 ohm
 * -30 dBm available from 50 ohm is 20 mV open-circuit amplitude.

@@ -1,6 +1,6 @@
 LNA S-parameter bench
 * ----------------------------------------------------------------------------
-* sparam.sp : two-port S-parameters, 0.1 to 10 GHz
+* sparam.sp : two-port S-parameters, 0.1 to 40 GHz
 * ----------------------------------------------------------------------------
 
 .include ../circuit/lna.spice
@@ -13,7 +13,7 @@ vsup  vsrc 0 dc {vdd}
 rsup  vsrc vsw 0.5
 lsup  vsw  vdd 1n
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 0 lna
 
 * ports, 50 ohm
 vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50
@@ -34,6 +34,11 @@ set bench_plot = $curplot
 sp lin 22 2.400e9 2.484e9
 let Rbase = 50
 wrs2p band.s2p
+
+* above the grid, 100 MHz steps to 40 GHz
+sp lin 301 10e9 40e9
+let Rbase = 50
+wrs2p lna40.s2p
 
 * stiff rail
 * Shorting the supply wiring shows how much of the tank's RF return still

@@ -21,7 +21,7 @@ vsup  vsrc 0 dc {vdd}
 rsup  vsrc vsw 0.5
 lsup  vsw  vdd 1n
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 0 lna
 
 * source and load, 50 ohm
 vtone1 sig1 0   dc 0 sin(0 {tone_amplitude} 2.44e9)

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from rfmeasure import noise, powerup, stability, touchstone, twotone
+from rfmeasure import kick, noise, powerup, stability, touchstone, twotone
 from rfmeasure.common import print_figures
 from rfmeasure.spectrum import sample_window
 from rfmeasure.wrdata import column, read_table
@@ -20,6 +20,9 @@ GRID_POINTS  = 991
 BAND_START   = 2.400e9
 BAND_STOP    = 2.484e9
 BAND_POINTS  = 22
+WIDE_START   = 10e9
+WIDE_STOP    = 40e9
+WIDE_POINTS  = 301
 
 
 def bench_file(name):
@@ -36,11 +39,16 @@ def sparam(options):
 
     # The 10 MHz grid misses 2.484 GHz, so the band has a 4 MHz grid of its own
     band, s_band = touchstone.read_s2p(bench_file("band.s2p"), BAND_START, BAND_STOP, BAND_POINTS)
+
+    wide, s_wide = touchstone.read_s2p(bench_file("lna40.s2p"), WIDE_START, WIDE_STOP, WIDE_POINTS)
+    k_min_40g, delta_max_40g = stability.worst_stability(wide, s_wide, WIDE_START, WIDE_STOP)
     return {
-        "s21_db":     stability.s21_db(frequency, s, F0),
-        "s11_max_db": stability.s11_max_db(band, s_band, min_points=BAND_POINTS),
-        "k_min":      k_min,
-        "delta_max":  delta_max,
+        "s21_db":        stability.s21_db(frequency, s, F0),
+        "s11_max_db":    stability.s11_max_db(band, s_band, min_points=BAND_POINTS),
+        "k_min":         k_min,
+        "delta_max":     delta_max,
+        "k_min_40g":     k_min_40g,
+        "delta_max_40g": delta_max_40g,
     }
 
 
@@ -48,6 +56,24 @@ def noise_figure(options):
     table = read_table(bench_file("noise.txt"), "frequency")
     inoise = column(table, "inoise_spectrum")
     return {"nf_db": noise.noise_figure_db(table["frequency"], inoise, F0)}
+
+
+def package(options):
+    two_port = sparam(options)
+    return {
+        "s21_db":     two_port["s21_db"],
+        "s11_max_db": two_port["s11_max_db"],
+        "k_min":      min(two_port["k_min"], two_port["k_min_40g"]),
+        "delta_max":  max(two_port["delta_max"], two_port["delta_max_40g"]),
+        "nf_db":      noise_figure(options)["nf_db"],
+    }
+
+
+def kick_response(options):
+    table = read_table(bench_file("kick.txt"), "time")
+    result = kick.kick(table["time"], column(table, "v(rfout)"),
+                       options.step, options.stop, options.window, options.max_step)
+    return result._asdict()
 
 
 def two_tone(options):
@@ -87,12 +113,30 @@ def parser():
     benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
 
     benches.add_parser(
-        "sparam", help="lna.s2p and band.s2p: s21_db at 2.44 GHz, s11_max_db, k_min, delta_max",
-        description="Reads lna.s2p (0.1 to 10 GHz, 991 points) and band.s2p (2.400 to 2.484 GHz, 22 points).")
+        "sparam", help="lna.s2p, band.s2p and lna40.s2p: s21_db at 2.44 GHz, s11_max_db, k_min, delta_max, "
+                       "k_min_40g, delta_max_40g",
+        description="Reads lna.s2p (0.1 to 10 GHz, 991 points), band.s2p (2.400 to 2.484 GHz, 22 points) "
+                    "and lna40.s2p (10 to 40 GHz, 301 points).")
 
     benches.add_parser(
         "noise", help="noise.txt: nf_db at 2.44 GHz",
         description="Reads noise.txt (frequency, inoise_spectrum).")
+
+    benches.add_parser(
+        "package", help="the sparam files and noise.txt: s21_db, s11_max_db, k_min and delta_max "
+                        "over 0.1 to 40 GHz, nf_db",
+        description="Reads lna.s2p, band.s2p and lna40.s2p as sparam does, and noise.txt as noise does.")
+
+    step = benches.add_parser(
+        "kick", help="kick.txt: kick_ratio, ringing_first_mv, ringing_last_mv",
+        description="Reads kick.txt (time, v(rfout)). Ringing is the RMS of v(rfout) about its mean over "
+                    "a window, and kick_ratio that of the last window before --stop over the first after "
+                    "--step. The run must cover both and keep every time step from --step to --stop "
+                    "within --max-step.")
+    step.add_argument("--step", type=float, required=True, help="time of the input step, s")
+    step.add_argument("--stop", type=float, required=True, help="end of the last window, s")
+    step.add_argument("--window", type=float, required=True, help="window length, s")
+    step.add_argument("--max-step", type=float, required=True, help="largest time step allowed, s")
 
     tone = benches.add_parser(
         "twotone", help="twotone.txt: iip3_dbm, p_fund_dbm, p_im3_dbm, core_ma",
@@ -122,7 +166,8 @@ def parser():
     return top
 
 
-BENCHES = {"sparam": sparam, "noise": noise_figure, "twotone": two_tone, "powerup": power_up}
+BENCHES = {"sparam": sparam, "noise": noise_figure, "package": package, "kick": kick_response,
+           "twotone": two_tone, "powerup": power_up}
 
 
 def main(arguments=None):

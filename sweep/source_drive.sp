@@ -23,7 +23,7 @@ vsup  vsrc 0   dc {vdd}
 rsup  vsrc vsw 0.5
 lsup  vsw  vdd 1n
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 0 lna
 
 * 50 ohm source, two tones
 vtone1  src mid dc 0 ac 1 sin(0 {amplitude} 2.44e9)

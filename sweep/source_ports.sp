@@ -18,7 +18,7 @@ vsup  vsrc 0   dc {vdd}
 rsup  vsrc vsw 0.5
 lsup  vsw  vdd 1n
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 0 lna
 
 * ports, 50 ohm
 vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50

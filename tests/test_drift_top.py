@@ -15,16 +15,16 @@ def element_lines(text):
 
 
 def top_cell(text):
-    body = re.search(r"^\.subckt lna rfin rfout vdd vss\n(.*?)^\.ends", text, re.M | re.S)
+    body = re.search(r"^\.subckt lna rfin rfout vdd vss_in vss\n(.*?)^\.ends", text, re.M | re.S)
     if body is None:
         raise AssertionError("no subcircuit lna in circuit/lna.spice")
-    return [re.sub(r"(?<=\s)vss(?=\s|$)", "0", line) for line in element_lines(body[1])]
+    return [re.sub(r"(?<=\s)vss(_in)?(?=\s|$)", "0", line) for line in element_lines(body[1])]
 
 
 def test_drift_bench_holds_the_top_cell(root):
     top = top_cell((root / "circuit" / "lna.spice").read_text())
     bench = element_lines((root / "benches" / "drift.sp").read_text())
-    assert len(top) == 4
+    assert len(top) == 6
     assert [line for line in top if line not in bench] == []
     assert not any(line.split()[-1] == "lna" for line in bench)
 

@@ -19,9 +19,9 @@ def instances(text):
 
 def top_instances(root):
     text = (root / "circuit" / "lna.spice").read_text()
-    body = re.search(r"^\.subckt lna rfin rfout vdd vss\n(.*?)^\.ends", text, re.M | re.S)
+    body = re.search(r"^\.subckt lna rfin rfout vdd vss_in vss\n(.*?)^\.ends", text, re.M | re.S)
     assert body, "no subcircuit lna in circuit/lna.spice"
-    return {name: re.sub(r"(?<=\s)vss(?=\s|$)", "0", line) for name, line in instances(body[1]).items()}
+    return {name: re.sub(r"(?<=\s)vss(_in)?(?=\s|$)", "0", line) for name, line in instances(body[1]).items()}
 
 
 # The blocks are the top cell's own instances, less the tank where the drain
@@ -36,7 +36,7 @@ def test_block_decks_hold_the_top_cell(root, block):
 
 def test_whole_lna_deck_instantiates_the_top_cell(root):
     deck = instances((root / "benches" / "model" / "lna_s21.sp").read_text())
-    assert deck == {"xdut": "xdut rfin rfout vdd 0 lna"}
+    assert deck == {"xdut": "xdut rfin rfout vdd 0 0 lna"}
 
 
 def test_includes_follow_the_title_line(tmp_path):

@@ -56,3 +56,17 @@ def test_pad_reads_its_loss(cases, root, tmp_path):
                           env={**os.environ, "PYTHONPATH": str(root), "SIGNOFF_DIR": str(tmp_path)})
     assert post.returncode == 0, post.stderr
     assert post.stdout == f"nf_db = {nf:.6g}\n"
+
+
+def test_ports_are_noiseless_ends(cases, tmp_path):
+    # The package bench takes its noise figure between its S-parameter ports
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, the noise figure method cannot be checked"
+    run = subprocess.run([ngspice, "-b", str(cases / "pad_ports.sp")], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    table = read_table(tmp_path / "noise.txt", "frequency")
+    nf = noise_figure_db(table["frequency"], column(table, "inoise_spectrum"), 2.44e9)
+    assert nf == pytest.approx(10 * math.log10(2), abs=0.002)

@@ -16,7 +16,7 @@ lsup  vsw  vdd 1n
 
 * input network, core and bias, as in the top cell
 xinput rfin  rfac deg 0                  lna_input
-xcore  rfac  deg  drain rfout iref vdd 0 lna_core
+xcore  rfac  deg  drain rfout iref vdd 0 0 lna_core
 xbias  vdd   iref 0                      cgm_bias
 
 * drain held at the supply

@@ -10,7 +10,7 @@ lsup  vsw  vdd 1n
 
 * the top cell's blocks
 xinput rfin  rfac deg 0                  lna_input
-xcore  rfac  deg  drain rfout iref vdd 0 lna_core
+xcore  rfac  deg  drain rfout iref vdd 0 0 lna_core
 xtank  drain rfout vdd 0                 lna_tank
 xbias  vdd   iref 0                      cgm_bias
 

@@ -17,6 +17,9 @@ wrs2p lna.s2p
 sp lin 22 2.400e9 2.484e9
 let Rbase = 50
 wrs2p band.s2p
+sp lin 301 10e9 40e9
+let Rbase = 50
+wrs2p lna40.s2p
 .endc
 
 .end
