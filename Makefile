@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL    := tt_027C_1v80
 BENCHES    := sparam noise twotone drift powerup bias_start
 
-.PHONY: all typical check test model signoff sweep crossings cputime gate-path coil-margin linearity plots layout layout-plot clean
+.PHONY: all typical check test model signoff sweep crossings cputime gate-path gate-resistance coupling coil-margin linearity plots layout layout-plot clean
 
 all: typical
 
@@ -96,6 +96,12 @@ cputime: layout
 
 gate-path: layout
 	$(PYTHON) runs/gate_path.py
+
+gate-resistance: layout
+	$(PYTHON) runs/gate_resistance.py
+
+coupling: layout
+	$(PYTHON) runs/coupling.py
 
 coil-margin: layout
 	$(PYTHON) runs/coil_margin.py

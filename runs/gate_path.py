@@ -1,77 +1,192 @@
 # ----------------------------------------------------------------------------
 # gate_path.py : stability with cascode gate inductance added
 # ----------------------------------------------------------------------------
-# Magic extracts no inductance, so the path from M2's gates to the cascode
-# bypass Cb is simulated here with an estimated inductance and gate
-# resistance between them. Writes runs/gate_path.md (make gate-path).
 
-import re
 import sys
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from runs.rerun import CONFIG, RunError, rerun, signoff_runs  # noqa: E402
+from runs.rerun import (run_options, BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_LENGTH, BYPASS_RETURN, BYPASS_WIDTH,  # noqa: E402
+                        CONFIG, FINGERS, M2, RunError, bypass_fingers, core_netlist, gate_resistance,
+                        gates_net, locked_corners, rerun_all, rerun_bench, resistance_level, run_folders,
+                        signoff_sim, signoff_values, with_gate_series)
 
-RECORD  = ROOT / "runs" / "gate_path.md"
-OUT     = ROOT / "build" / "gate_path"
-CORNERS = ["tt_027C_1v80", "ff_n40C_1v98"]
-CASES   = [(0.0, 0.0), (0.1e-9, 3.6), (0.2e-9, 3.6), (0.3e-9, 3.6), (0.4e-9, 3.6)]
-SHOWN   = ["s21_db", "s11_max_db", "k_min", "delta_max"]
+# The bypass's return runs through the ends of M2's ring, up to about 95 um
+# of path at 1 nH/mm.
+LOOP         = 0.1e-9
+CASES        = [0.0, LOOP, 2 * LOOP]
 
+# The kick bench is a long transient, so it runs at two corners and one case.
+KICK_CORNERS = ["tt_027C_1v80", "ff_n40C_1v98"]
+KICK_CASE    = 2
 
-def with_gate_path(cells, inductance, resistance):
-    # M2's fingers are the core's devices with vcas on the gate and the drain net on a terminal
-    body = re.search(r"(?ms)^\.subckt lna_core .*?^\.ends lna_core", cells)
-    if body is None:
-        raise ValueError("no extracted lna_core in cells.spice")
-    lines, moved = [], 0
-    for line in body[0].splitlines():
-        fields = line.split()
-        if line.startswith("X") and len(fields) > 5 and fields[2] == "vcas" and "drain" in (fields[1], fields[3]):
-            fields[2] = "gate_path"
-            line = " ".join(fields)
-            moved += 1
-        lines.append(line)
-    if moved < 120:
-        raise ValueError(f"found {moved} fingers of M2 in the extraction, expected 120")
-    lines.insert(-1, f"lgate_path vcas gate_node {max(inductance, 1e-15):.4g}")
-    lines.insert(-1, f"rgate_path gate_node gate_path {max(resistance, 1e-3):.4g}")
-    return cells.replace(body[0], "\n".join(lines))
+RECORD       = ROOT / "runs" / "gate_path.md"
+OUT          = ROOT / "build" / "runs_work" / "gate_path"
+
+# figure, heading
+SPARAM       = [("s21_db",        "S21 at 2.44 GHz (dB)"),
+                ("k_min",         "K, 0.1 to 10 GHz"),
+                ("delta_max",     "abs(Delta), 0.1 to 10 GHz"),
+                ("k_min_40g",     "K, 10 to 40 GHz"),
+                ("delta_max_40g", "abs(Delta), 10 to 40 GHz")]
 
 
-def simulate(folder, case, inductance, resistance):
-    target = OUT / f"{folder.name}_{case}"
-    edits = {"cells.spice": lambda cells: with_gate_path(cells, inductance, resistance)}
-    text = rerun(folder, target, edits, ["sparam"])
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
-    missing = [name for name in SHOWN if name not in figures]
-    if missing:
-        raise RunError(f"the post printed no {', '.join(missing)} in {target}")
-    return figures
+def with_gate_path(cells, resistance, inductance):
+    cells, placed = with_gate_series(cells, M2, resistance, inductance)
+    return cells, placed, bypass_fingers(cells)
+
+
+def simulate_sparam(folder, case, inductance, resistance):
+    target = OUT / "runs" / f"sparam_{folder.name}_{case}"
+    edits = {"cells.spice": lambda cells: with_gate_path(cells, resistance, inductance)[0]}
+    return rerun_bench(folder, target, edits, "sparam")
+
+
+def simulate_kick(corner, inductance, resistance, schematic):
+    # signoff's own kick run comes first, in a folder of the corner's own,
+    # and its run folder is then rerun with the insertion
+    out = OUT / "kick" / corner
+    command = signoff_sim(["kick"], [corner], out, schematic=schematic, jobs=1)
+    own = signoff_values(out).get((corner, ()), {}).get("kick.kick_ratio")
+    if own is None:
+        raise RunError(f"{out}/spec/values.csv holds no kick_ratio at {corner}")
+    netlist = core_netlist(out)
+    folder = run_folders(out, "kick", [corner])[corner]
+    target = OUT / "runs" / f"kick_{corner}_{KICK_CASE}"
+    edits = {"cells.spice": lambda cells: with_gate_path(cells, resistance, inductance)[0]}
+    figures = rerun_bench(folder, target, edits, "kick")
+    if "kick_ratio" not in figures:
+        raise RunError(f"the kick post printed no kick_ratio in {target}")
+    return command, netlist, own, figures["kick_ratio"]
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def nanohenry(inductance):
+    return f"{inductance * 1e9:g}"
+
+
+def listed(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
+def record(arguments, command, corners, netlist, placed, bypass, signed, resistances, reruns, kicks):
+    kicked = [corner for corner in KICK_CORNERS if corner in kicks]
+    commands = listed(f"`{entry}`" for entry in [command] + [kicks[corner][0] for corner in kicked])
+    halves = listed(f"{count} on {gate}" for gate, count in bypass.items())
+    lines = [
+        "# Cascode gate path", "",
+        f"Generated by `python3 runs/gate_path.py{arguments}` (`make gate-path`) from {commands}, "
+        f"on the {netlist} netlist of lna_core at {', '.join(corners)}.", "",
+        f"The cascode bypass Cb is {BYPASS_FINGERS} MOS-capacitor fingers of {BYPASS_WIDTH:g} x "
+        f"{BYPASS_LENGTH:g} um with drain and source on {BYPASS_RETURN}, in two halves. Each half has its "
+        f"gates on a net of its own, which reaches {M2.gate} through two res_high_po of about 100 ohm in "
+        f"parallel, so the two halves together sit behind about {BYPASS_DAMPING:g} ohm. The bypass's "
+        "return runs through the ends of M2's ring, so the loop between M2's gates and the bypass's "
+        f"return is estimated at {nanohenry(LOOP)} nH, for up to about 95 um of path at 1 nH/mm. Magic "
+        "extracts no inductance, so the loop is placed in a copy of each run folder's cells.spice, in "
+        "series with M2's gate resistance. The copy is run again in ngspice with signoff's own "
+        ".spiceinit and measured by the bench's own post.", "",
+        "## 1. Insertion", "",
+        f"M2's {FINGERS} fingers are those with the gate on {M2.gate} and the net {M2.terminal} on their "
+        f"drain or source ({placed}). Their gates move to a net {gates_net(M2)}, reached from {M2.gate} "
+        "through lgate_m2 and rgate_m2 in series, or through rgate_m2 alone in the 0 nH case. The "
+        f"bypass's fingers keep their own gate nets ({halves}), and each edited copy is checked for all "
+        f"{BYPASS_FINGERS} of them, none on {M2.gate} or {gates_net(M2)}. The inductance thus lies between "
+        f"{M2.gate} and M2's gates, and the bypass's damping resistors sit in the loop with it. M1's gate "
+        "is left as extracted.", "",
+        "rgate_m2 is M2's one-contact estimate from section 1 of the gate resistance record, at the "
+        f"corner's poly values. The loop is taken at 0 nH, at its estimate of {nanohenry(LOOP)} nH and "
+        f"at twice that, {nanohenry(2 * LOOP)} nH.", "",
+        "## 2. S-parameters", "",
+        "The table gives S21 at 2.44 GHz, and the lowest K and highest abs(Delta) from 0.1 to 10 GHz and "
+        "from 10 to 40 GHz. The rows marked signoff sim are its own figures, without the insertion.", "",
+        "| Corner | L (nH) | R (ohm) | " + " | ".join(heading for _, heading in SPARAM) + " |",
+        "|---" * (len(SPARAM) + 3) + "|"]
+    for corner in corners:
+        own = {figure: signed.get((corner, ()), {}).get(f"sparam.{figure}") for figure, _ in SPARAM}
+        if None in own.values():
+            raise RunError(f"spec/values.csv lacks a sparam figure at {corner}: {own}")
+        lines.append(f"| {corner} | signoff sim | none | "
+                     + " | ".join(f"{own[figure]:.4g}" for figure, _ in SPARAM) + " |")
+        for case, inductance in enumerate(CASES):
+            figures = reruns.get((corner, case), {})
+            missing = [figure for figure, _ in SPARAM if figure not in figures]
+            if missing:
+                raise RunError(f"the sparam post printed no {', '.join(missing)} at {corner} "
+                               f"with {nanohenry(inductance)} nH")
+            lines.append(f"| {corner} | {nanohenry(inductance)} | {resistances[corner]:.3f} | "
+                         + " | ".join(f"{figures[figure]:.4g}" for figure, _ in SPARAM) + " |")
+
+    lines += ["", "The lowest K from 10 to 40 GHz over these corners is given below for each loop.", "",
+              "| L (nH) | K, 10 to 40 GHz | Corner |", "|---|---|---|"]
+    for case, inductance in enumerate(CASES):
+        corner = min(corners, key=lambda name: reruns[(name, case)]["k_min_40g"])
+        lines.append(f"| {nanohenry(inductance)} | {reruns[(corner, case)]['k_min_40g']:.4g} | {corner} |")
+
+    lines += ["", "## 3. Kick", ""]
+    left = [corner for corner in corners if corner not in kicks]
+    others = listed(nanohenry(inductance) for case, inductance in enumerate(CASES) if case != KICK_CASE)
+    if kicked:
+        lines += [
+            f"The kick bench is a 42 ns transient, so it ran at {listed(kicked)} only, as signoff sim's own "
+            f"run and with {nanohenry(CASES[KICK_CASE])} nH (twice the loop estimate). The table gives the "
+            "ratio of the output's ringing 30 to 40 ns after the step to that of the first 10 ns. Kick was "
+            + (f"not run at {listed(left)}, nor " if left else "not run ") + f"with {others} nH.", "",
+            "| Corner | L (nH) | R (ohm) | kick_ratio |", "|---|---|---|---|"]
+        for corner in kicked:
+            _, _, own, ratio = kicks[corner]
+            lines += [f"| {corner} | signoff sim | none | {own:.4g} |",
+                      f"| {corner} | {nanohenry(CASES[KICK_CASE])} | {resistances[corner]:.3f} | {ratio:.4g} |"]
+    else:
+        lines.append(f"The kick bench was not run. It runs at {listed(KICK_CORNERS)}, which this run left "
+                     "out, or was left out by --no-kick.")
+    return "\n".join(lines) + "\n"
 
 
 def main():
-    lines = ["# Cascode gate path", "",
-             "Generated by `python3 runs/gate_path.py` (`make gate-path`): the sparam bench of "
-             f"{CONFIG} on the extracted core, with an ideal inductance and resistance placed "
-             "between M2's 120 gate fingers and the vcas net, run in ngspice with the simulator's "
-             "compatibility mode. The extraction holds no inductance, and the path from M2's gates "
-             "to Cb is estimated at 0.15 to 0.2 nH. 3.6 ohm is the estimated gate resistance of M2 "
-             "with each finger contacted at one end.", "",
-             "| corner | L (nH) | R (ohm) | " + " | ".join(SHOWN) + " |", "|---" * (len(SHOWN) + 3) + "|"]
+    options, corners, arguments = run_options("Reruns sparam and kick with inductance in M2's gate path.",
+                                              ("--no-kick", "leave out the kick bench"))
+
     try:
-        folders, _ = signoff_runs("sparam", CORNERS, OUT / "base", ["lna.s2p"])
-        for folder in folders.values():
-            for case, (inductance, resistance) in enumerate(CASES):
-                figures = simulate(folder, case, inductance, resistance)
-                lines.append(f"| {folder.name} | {inductance * 1e9:.1f} | {resistance:.1f} | "
-                             + " | ".join(figures[name] for name in SHOWN) + " |")
+        locked = locked_corners()
+        corners = corners or list(locked)
+        unknown = [corner for corner in corners if corner not in locked]
+        if unknown:
+            raise RunError(f"{', '.join(unknown)} is not a locked corner of {CONFIG}")
+        resistances = {corner: gate_resistance(resistance_level(locked[corner])) for corner in corners}
+
+        command = signoff_sim(["sparam"], corners, OUT / "sparam", schematic=options.schematic)
+        signed = signoff_values(OUT / "sparam")
+        netlist = core_netlist(OUT / "sparam")
+        folders = run_folders(OUT / "sparam", "sparam", corners)
+        _, placed, bypass = with_gate_path((folders[corners[0]] / "cells.spice").read_text(), 1.0, LOOP)
+
+        # Each kick chain holds one ngspice at a time, so it shares the pool.
+        jobs = {}
+        if not options.no_kick:
+            jobs = {("kick", corner): (simulate_kick, corner, CASES[KICK_CASE], resistances[corner],
+                                       options.schematic)
+                    for corner in KICK_CORNERS if corner in corners}
+        jobs |= {(corner, case): (simulate_sparam, folders[corner], case, inductance, resistances[corner])
+                 for corner in corners for case, inductance in enumerate(CASES)}
+        results = rerun_all(jobs, lambda simulate, *arguments: simulate(*arguments))
+
+        kicks = {key[1]: results.pop(key) for key in list(results) if key[0] == "kick"}
+        for corner, (_, kicked, _, _) in kicks.items():
+            if kicked != netlist:
+                raise RunError(f"the kick run at {corner} simulated the {kicked} netlist of lna_core, "
+                               f"sparam the {netlist}")
+        text = record(arguments, command, corners, netlist, placed, bypass, signed, resistances, results, kicks)
     except (RunError, ValueError, OSError) as error:
         sys.exit(f"gate_path: {error}")
-    RECORD.write_text("\n".join(lines) + "\n")
-    print(RECORD.read_text())
+    RECORD.write_text(text)
+    print(text)
 
 
 if __name__ == "__main__":

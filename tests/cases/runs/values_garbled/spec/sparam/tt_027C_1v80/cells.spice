@@ -1,0 +1,3 @@
+* The cells of bench sparam
+.subckt lna_core rfac deg drain tap iref vdd vss vss_in
+.ends lna_core

@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# test_run_records.py : coupling, gate resistance and gate-path records
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from runs import coupling, gate_path, gate_resistance
+from runs.rerun import RunError
+
+TYPICAL = "tt_027C_1v80"
+HOT     = "ss_105C_1v62"
+FAST    = "ff_n40C_1v98"
+
+
+def table_row(text, *first):
+    start = "| " + " | ".join(first) + " |"
+    rows = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(rows) == 1, f"{len(rows)} rows start with {start}"
+    return [cell.strip() for cell in rows[0].strip("|").split("|")][len(first):]
+
+
+# ----------------------------------------------------------------------------
+# Coupling
+# ----------------------------------------------------------------------------
+
+def coupling_values():
+    values = {}
+    for offset, corner in enumerate([TYPICAL, FAST]):
+        for k in coupling.COUPLINGS:
+            values[(corner, (("coil_coupling", k),))] = {
+                "sparam.s21_db": 14.0 + offset - 30 * k, "sparam.s11_max_db": -12.0 + 20 * k,
+                "sparam.k_min": 7.0 - 100 * k, "sparam.k_min_40g": 20.0 - 200 * k,
+                "sparam.delta_max_40g": 0.99 + k}
+    return values
+
+
+def test_coupling_sweep_and_corners():
+    assert coupling.COUPLINGS == pytest.approx([0.0, 0.01, 0.02, 0.03, 0.04, 0.05])
+    assert coupling.CORNERS == [TYPICAL, FAST]
+
+
+def test_coupling_figures_land_in_their_columns():
+    text = coupling.record("", "signoff sim", [TYPICAL, FAST], "extracted", coupling_values())
+    assert table_row(text, FAST, "0.03") == ["14.100", "-11.400", "4", "14", "1.02"]
+    assert table_row(text, TYPICAL, "0") == ["14.000", "-12.000", "7", "20", "0.99"]
+    assert "extracted netlist of lna_core at tt_027C_1v80, ff_n40C_1v98" in text
+
+
+def test_coupling_missing_figure_or_point_fails():
+    values = coupling_values()
+    del values[(FAST, (("coil_coupling", 0.05),))]["sparam.delta_max_40g"]
+    with pytest.raises(RunError, match="no sparam.delta_max_40g"):
+        coupling.record("", "signoff sim", [TYPICAL, FAST], "extracted", values)
+    values = coupling_values()
+    del values[(TYPICAL, (("coil_coupling", 0.02),))]
+    with pytest.raises(RunError, match="coil_coupling=0.02"):
+        coupling.record("", "signoff sim", [TYPICAL, FAST], "extracted", values)
+
+
+# ----------------------------------------------------------------------------
+# Gate resistance
+# ----------------------------------------------------------------------------
+
+def gate_figures(nf, s21):
+    return {"nf_db": nf, "s21_db": s21, "s11_max_db": -12.0, "k_min": 8.0, "k_min_40g": 30.0}
+
+
+def gate_resistance_inputs():
+    plain = gate_figures(2.5, 13.0)
+    signed = {(corner, ()): {f"{bench}.{figure}": plain[figure] for figure, bench, _, _ in gate_resistance.FIGURES}
+              for corner in (TYPICAL, HOT)}
+    reruns = {}
+    for corner in (TYPICAL, HOT):
+        for bench in ("sparam", "noise"):
+            reruns[(corner, bench, "plain")] = dict(plain)
+            reruns[(corner, bench, "gate")] = gate_figures(2.62, 12.9)
+    levels = {TYPICAL: "typical", HOT: "high"}
+    return levels, signed, reruns
+
+
+def test_gate_resistance_record_states_the_estimate_and_the_change():
+    levels, signed, reruns = gate_resistance_inputs()
+    placed = ["320 device lines in lna_core", "320 device lines in lna_core"]
+    text = gate_resistance.record("", "signoff sim", [TYPICAL, HOT], levels, "extracted", placed, signed, reruns)
+    assert table_row(text, "typical") == ["48.2", "152", "0.977", TYPICAL]
+    assert table_row(text, "high") == ["55.8", "252", "1.369", HOT]
+    assert table_row(text, HOT, "NF at 2.44 GHz") == ["dB", "2.500", "2.500", "2.620", "+0.120"]
+    assert table_row(text, TYPICAL, "S21 at 2.44 GHz") == ["dB", "13.000", "13.000", "12.900", "-0.100"]
+    assert "rgate_m1 from rfg to a net m1_gates" in text and "(320 device lines in lna_core)" in text
+    assert "reach vcas through about 25 ohm together" in text
+
+
+def test_gate_resistance_missing_figure_fails():
+    levels, signed, reruns = gate_resistance_inputs()
+    del reruns[(HOT, "sparam", "gate")]["k_min_40g"]
+    with pytest.raises(RunError, match="no k_min_40g at ss_105C_1v62"):
+        gate_resistance.record("", "signoff sim", [TYPICAL, HOT], levels, "extracted", ["", ""], signed, reruns)
+    levels, signed, reruns = gate_resistance_inputs()
+    del signed[(TYPICAL, ())]["noise.nf_db"]
+    with pytest.raises(RunError, match="noise.nf_db at tt_027C_1v80"):
+        gate_resistance.record("", "signoff sim", [TYPICAL, HOT], levels, "extracted", ["", ""], signed, reruns)
+
+
+# ----------------------------------------------------------------------------
+# Gate path
+# ----------------------------------------------------------------------------
+
+def test_gate_path_cases():
+    assert gate_path.CASES == pytest.approx([0.0, 0.1e-9, 0.2e-9])
+    assert gate_path.CASES[gate_path.KICK_CASE] == pytest.approx(2 * gate_path.LOOP)
+    assert gate_path.KICK_CORNERS == [TYPICAL, FAST]
+
+
+def gate_path_inputs():
+    figures = {"s21_db": 14.1, "k_min": 9.0, "delta_max": 0.994, "k_min_40g": 20.0, "delta_max_40g": 0.997}
+    signed = {(corner, ()): {f"sparam.{name}": value for name, value in figures.items()}
+              for corner in (TYPICAL, FAST)}
+    reruns = {(corner, case): dict(figures, k_min_40g=20.0 - 10 * case - offset)
+              for offset, corner in enumerate([TYPICAL, FAST]) for case in range(3)}
+    return signed, reruns
+
+
+def gate_path_record(reruns, signed, kicks, corners=(TYPICAL, FAST)):
+    bypass = {"net_125_665_44_21": 60, "net_7_575_44_43": 60}
+    return gate_path.record("", "signoff sim sparam", list(corners), "extracted", "320 device lines in lna_core",
+                            bypass, signed, {TYPICAL: 0.977, FAST: 0.977}, reruns, kicks)
+
+
+def test_gate_path_record_with_kick():
+    signed, reruns = gate_path_inputs()
+    kicks = {TYPICAL: ("signoff sim kick tt", "extracted", 0.0012, 0.0034),
+             FAST: ("signoff sim kick ff", "extracted", 0.0021, 0.0043)}
+    text = gate_path_record(reruns, signed, kicks)
+    sparam, kick_part = text.split("## 3. Kick")
+    assert table_row(sparam, TYPICAL, "0.1", "0.977") == ["14.1", "9", "0.994", "10", "0.997"]
+    assert table_row(sparam, FAST, "0.2", "0.977") == ["14.1", "9", "0.994", "-1", "0.997"]
+    assert table_row(sparam, TYPICAL, "signoff sim", "none")[3] == "20"
+    assert table_row(sparam, "0.2") == ["-1", FAST]
+    assert table_row(kick_part, FAST, "signoff sim", "none") == ["0.0021"]
+    assert table_row(kick_part, TYPICAL, "0.2", "0.977") == ["0.0034"]
+    assert "`signoff sim sparam`, `signoff sim kick tt` and `signoff sim kick ff`" in text
+    assert "between vcas and M2's gates" in text and "about 25 ohm" in text
+    assert "(60 on net_125_665_44_21 and 60 on net_7_575_44_43)" in text
+    assert "Kick was not run with 0 and 0.1 nH." in text
+
+
+def test_gate_path_record_without_kick():
+    signed, reruns = gate_path_inputs()
+    text = gate_path_record(reruns, signed, {})
+    assert "The kick bench was not run." in text and "kick_ratio" not in text
+    del reruns[(FAST, 2)]["delta_max_40g"]
+    with pytest.raises(RunError, match="no delta_max_40g at ff_n40C_1v98 with 0.2 nH"):
+        gate_path_record(reruns, signed, {})
