@@ -26,15 +26,17 @@ corner serves chip simulations.
 2. Features
 -----------
 
-* 14.1 dB gain at 2.44 GHz, 12.9 dB at the slowest corner
-* 2.0 dB noise figure typical, 2.8 dB at 105 C and 1.62 V
-* +0.5 dBm IIP3 typical, -4.7 dBm at the worst corner
-* S11 of -12.2 dB or lower over the band at every corner
-* unconditionally stable from 0.1 to 10 GHz (Rollett K of 6.7 or more)
-* 9.6 mW from 1.8 V, 1.62 to 1.98 V, -40 to 105 C
-* settles within 1.5 us of the supply reaching 90 %
-* core of 366.5 x 278.9 um, clean in DRC and LVS
-* real-number model for Verilator, within 0.011 dB of the transistors' S21
+* 12.0 dB gain at 2.44 GHz, 10.4 dB at the slowest corner
+* 2.4 dB noise figure typical, 3.4 dB at 105 C and 1.62 V
+* +0.8 dBm IIP3 typical, -4.5 dBm at the worst corner
+* S11 of -10.1 dB or lower over the band at every corner
+* unconditionally stable from 0.1 to 40 GHz (Rollett K of 3.2 or more to
+  10 GHz, 4.9 or more from 10 to 40 GHz), and in a package with 1 nH bonds
+  and 0.2 nH on each ground pin
+* 9.4 mW from 1.8 V, 1.62 to 1.98 V, -40 to 105 C
+* settles within 1.6 us of the supply reaching 90 %
+* core of 218.1 x 244.0 um, clean in DRC and LVS
+* real-number model for Verilator, within 0.014 dB of the transistors' S21
 
 3. Block diagram and pins
 -------------------------
@@ -51,17 +53,18 @@ and Ls are the off-core coils.
                       |                 |                  |
                   Ld (2 nH)         cgm_bias          cascode_bias
                       |   Cret 100 pF   | iref              | vcas (0.65 vdd)
-          drain ------+---- snubber     |                  |
+          drain ------+---- snubber     |                  +-- 25 ohm -- Cb 5 pF
             |         C1   100 ohm,     |                  |
-            |         |    0.2 pF       |                  |
+            |         |    0.2 pF to    |                  |
+            |         |    vss_in       |                  |
             |         +---- tap = rfout (50 ohm)           |
            M2 <-------|-----------------|------------------+
             |         C2                |
            M1         |                 +--> replica_bias: Mr2 over Mr1, 1:20
             |        vss                          |
- rfin -Lg (6 nH)- rfac --Cc 5 pF-- rfg ----Rchoke 20 kohm---- vbias
+ rfin -Lg (5.2 nH)- rfac --Cc 5 pF-- rfg ----Rchoke 20 kohm---- vbias
                           |
-              deg -Ls (0.41 nH)- vss
+              deg -Ls (0.55 nH)- vss_in
 
 3.2 Pins
 ~~~~~~~~
@@ -72,18 +75,22 @@ the coils, the reference and the pads.
 =======  =========  =========================================================
 Pin      Direction  Function
 =======  =========  =========================================================
-rfac     input      RF input after the gate coil Lg, DC-blocked by Cc
-deg      analog     source of M1, degeneration coil Ls to vss
-drain    analog     cascode drain, drain coil Ld to vdd
-tap      output     RF output into 50 ohm, DC-blocked by C1 and C2
-iref     input      reference current from cgm_bias, 250 uA typical
-vdd      supply     1.8 V rail, 1.62 to 1.98 V
-vss      supply     ground and substrate
+rfac     input      RF input after the gate coil Lg, DC-blocked by Cc (south)
+deg      analog     source of M1, degeneration coil Ls to vss_in (south)
+drain    analog     cascode drain, drain coil Ld to vdd (east)
+tap      output     RF output into 50 ohm, DC-blocked by C1 and C2 (east)
+iref     input      reference current from cgm_bias, 250 uA typical (south)
+vdd      supply     1.8 V rail, 1.62 to 1.98 V (east)
+vss      supply     ground of C2 and Cret, metal only (east)
+vss_in   supply     ground of the input stage, the bypass and the snubber,
+                    and the substrate tie (south)
 =======  =========  =========================================================
 
-The reference cgm_bias has three pins (vdd, iref and vss) and sources its
-current into iref. The top cell lna of circuit/lna.spice joins the core,
-the coils and the reference, with its own pins rfin, rfout, vdd and vss.
+The edge of each pin is given in parentheses. The reference cgm_bias has
+three pins (vdd, iref and vss) and sources its current into iref, and its
+vss joins vss_in. The top cell lna of circuit/lna.spice joins the core,
+the coils and the reference, with its own pins rfin, rfout, vdd, vss_in
+and vss.
 
 4. Electrical characteristics
 -----------------------------
@@ -113,34 +120,33 @@ Each row of the specification is listed below with its limit.
 =====================================  ===========  ========  ========  ========  ================  =========
 Parameter                              Limit        Min       Typ       Max       Corner of worst   Source
 =====================================  ===========  ========  ========  ========  ================  =========
-S21 at 2.44 GHz (dB)                   >= 10        12.89     14.09     14.98     ss_105C_1v62      extracted
-S21 drift, 1.62 to 1.98 V, -40 to      <= 1.5                 0.33                tt_027C_1v80      extracted
+S21 at 2.44 GHz (dB)                   >= 10        10.36     12.05     13.14     ss_105C_1v62      extracted
+S21 drift, 1.62 to 1.98 V, -40 to      <= 1.5                 0.32                tt_027C_1v80      extracted
 105 C (dB)
-S21 over 20 mismatch samples, sigma    <= 0.5                 0.15                tt_027C_1v80      extracted
+S21 over 20 mismatch samples, sigma    <= 0.5                 0.19                tt_027C_1v80      extracted
 (dB)
-Drift plus 3 sigma (dB)                <= 1.5                 0.78                                  extracted
-NF at 2.44 GHz (dB)                    <= 5.0       1.42      2.03      2.76      ss_105C_1v62      extracted
-S11, 2.400 to 2.484 GHz (dB)           <= -8        -13.46    -12.81    -12.16    ss_n40C_1v62      extracted
-IIP3, two -30 dBm tones at 2.44 and    >= -10       -4.67     +0.45     +0.45     ss_n40C_1v62_low  extracted
+Drift plus 3 sigma (dB)                <= 1.5                 0.90                                extracted
+NF at 2.44 GHz (dB)                    <= 5.0       1.67      2.41      3.37      ss_105C_1v62      extracted
+S11, 2.400 to 2.484 GHz (dB)           <= -8        -10.60    -10.36    -10.14    ss_n40C_1v62      extracted
+IIP3, two -30 dBm tones at 2.44 and    >= -10       -4.52     +0.77     +0.77     ss_n40C_1v62_low  extracted
 2.46 GHz (dBm)
-Rollett K, 0.1 to 10 GHz, lowest       > 1          6.72      9.37      13.57     ff_n40C_1v98      extracted
-abs(Delta), 0.1 to 10 GHz, highest     < 1          0.9937    0.9940    0.9940    tt_027C_1v80      extracted
-Gain after power-up, -30 dBm (dB)      >= 10        12.88     14.08     14.97     ss_105C_1v62      extracted
-Start-up, supply at 90 % to core       <= 10        0.75      1.08      1.50      ss_105C_1v62      extracted
+Rollett K, 0.1 to 10 GHz, lowest       > 1          3.23      4.07      5.10      ff_n40C_1v98      extracted
+abs(Delta), 0.1 to 10 GHz, highest     < 1          0.9938    0.9941    0.9941    tt_027C_1v80      extracted
+Gain after power-up, -30 dBm (dB)      >= 10        10.34     12.04     13.14     ss_105C_1v62      extracted
+Start-up, supply at 90 % to core       <= 10        0.80      1.13      1.53      ss_105C_1v62      extracted
 current within 1 % (us)
-Supply power, no signal (mW)           <= 12                  9.57                tt_027C_1v80      extracted
-Model S21 against the transistors      <= 0.5       0.0014    0.0014    0.011     ss_n40C_1v62_low  model
+Supply power, no signal (mW)           <= 12                  9.43                tt_027C_1v80      extracted
+Model S21 against the transistors      <= 0.5       0.0063    0.0063    0.013     ss_n40C_1v62_low  model
 (dB)
-SFDR in 20 MHz, stretch (dB)           >= 60                  66.36               tt_027C_1v80      model
-S11 over the band, stretch (dB)        <= -10       -13.46    -12.81    -12.16    ss_n40C_1v62      extracted
+SFDR in 20 MHz, stretch (dB)           >= 60                  66.18               tt_027C_1v80      model
+S11 over the band, stretch (dB)        <= -10       -10.60    -10.36    -10.14    ss_n40C_1v62      extracted
 =====================================  ===========  ========  ========  ========  ================  =========
 
 The specification asks for IIP3 on schematic transistors. The extracted
-figure above is the lower of the two at typical, and the schematic reads
-+0.2 dBm typical and -5.1 dBm worst (``signoff sim signoff/lna.toml sparam
-noise twotone drift powerup bias_start --schematic --samples 0``, recorded
-in the README). abs(Delta) is highest at
-0.1 GHz, where both ports are nearly reflective.
+figure above is the higher of the two at typical, and the schematic reads
+-0.04 dBm typical and -4.99 dBm worst at ss_n40C_1v62_low (``signoff sim
+signoff/lna.toml twotone --schematic --samples 0``). abs(Delta) is highest
+at 0.1 GHz, where both ports are nearly reflective.
 
 4.3 Design rows
 ~~~~~~~~~~~~~~~
@@ -154,15 +160,29 @@ Reference after a 1 ms ramp or a dip   >= 125       181.8     252.5     263.5   
 to 0.6 V (uA)
 Start-up current once the loop runs    <= 2         0.15      0.27      0.47      ff_n40C_1v98
 (uA)
-M1 margin over saturation (mV)         >= 50        113       280       441       ss_n40C_1v62_low
-Mr2 margin over saturation (mV)        >= 50        255       367       616       ff_n40C_1v98
-M1 margin, worst of 1.62 to 1.98 V     >= 50        86.5      163       189       ss_n40C_1v62_low
+M1 margin over saturation (mV)         >= 50        83.9      257       402       ss_n40C_1v62_low
+Mr2 margin over saturation (mV)        >= 50        297       392       654       ff_n40C_1v98
+M1 margin, worst of 1.62 to 1.98 V     >= 50        65.2      139       153       ss_n40C_1v62_low
 and -40 to 105 C (mV)
-Mr2 margin, worst of the same sweep    >= 50        161       200       287       ff_n40C_1v98
+Mr2 margin, worst of the same sweep    >= 50        193       225       314       ff_n40C_1v98
 (mV)
-S21, bench supply against a stiff      <= 0.3                 0.17                tt_027C_1v80
+S21, bench supply against a stiff      <= 0.3                 0.078               tt_027C_1v80
 rail (dB)
-Power-up gain against S21 (dB)         <= 0.3                 0.011               tt_027C_1v80
+Power-up gain against S21 (dB)         <= 0.3                 0.0069 dB        tt_027C_1v80
+Rollett K, 10 to 40 GHz, lowest        > 1          4.94      6.86      9.74      ff_n40C_1v98
+abs(Delta), 10 to 40 GHz, highest      < 1          0.9976    0.9981    0.9984    ss_105C_1v62
+Kick, ringing 30 to 40 ns after a      <= 0.1       9.7e-5    1.06e-4   1.21e-4   ss_n40C_1v62_low
+1 mV step over the first 10 ns
+S21 in the package (dB)                >= 10        10.63     12.06     12.86     ss_105C_1v62
+S11 in the package, over the band      <= -8        -12.74    -10.90    -9.43     ss_n40C_1v62
+(dB)
+Rollett K in the package, 0.1 to       > 1          1.004     1.004     1.005     ss_105C_1v62
+40 GHz, lowest
+abs(Delta) in the package, 0.1 to      < 1          0.9997    0.9998    0.9998    ss_105C_1v62
+40 GHz, highest
+NF in the package (dB)                 <= 5.0       1.75      2.52      3.53      ss_105C_1v62
+Mirror ratio with diffusion stress     <= 3         0.33      0.43      0.43      tt_027C_1v80
+against without (%)
 =====================================  ===========  ========  ========  ========  ================
 
 4.4 Model figures
@@ -179,16 +199,18 @@ Corner            S21,       S21,       IIP3 (dBm)  P1dB (dBm)  NF      SFDR (dB
                   (dB)       istors
                              (dB)
 ================  =========  =========  ==========  ==========  ======  =========  ===========
-tt_027C_1v80      14.085     14.086     +0.58       -9.05       2.03    66.36      1.08
-ss_105C_1v62      12.898     12.891     -2.03       -11.69      2.77    64.13      1.49
-ss_n40C_1v62      13.042     13.037     -2.54       -12.19      1.80    64.43      1.47
-ff_n40C_1v98      14.988     14.978     -0.65       -10.19      1.41    65.95      0.76
-ss_n40C_1v62_low  14.317     14.306     -4.21       -13.74      1.62    63.44      1.06
+tt_027C_1v80      12.053     12.047     +0.68       -8.98       2.40    66.18      1.11
+ss_105C_1v62      10.365     10.356     -1.56       -11.18      3.37    64.04      1.52
+ss_n40C_1v62      10.514     10.508     -2.14       -11.76      2.20    64.43      1.51
+ff_n40C_1v98      13.153     13.145     +0.58       -9.04       1.67    66.60      0.80
+ss_n40C_1v62_low  12.503     12.489     -3.35       -12.95      1.92    63.81      1.08
 ================  =========  =========  ==========  ==========  ======  =========  ===========
 
 The model's IIP3 is the input stage's own, with the drain held at the
-supply, and lies 0.13 to 0.46 dB above the transistors' twotone bench,
-whose tank swing adds its own distortion. Its P1dB follows from the cubic term at about 9.6 dB below IIP3.
+supply. It lies from 0.18 dB below to 1.17 dB above the transistors'
+twotone bench, the most at ss_n40C_1v62_low, because the tank's swing adds
+its own distortion. Its P1dB follows from the cubic term at about 9.6 dB
+below IIP3.
 
 5. Typical curves
 -----------------
@@ -212,14 +234,14 @@ Noise figure against frequency at the five corners.
 
 Output power of one tone, and of each of two tones with their
 third-order product, against input power per tone, from the model at
-typical. The model's IIP3 is +0.57 dBm and its P1dB -9.0 dBm
+typical. The model's IIP3 is +0.68 dBm and its P1dB -8.95 dBm
 (runs/linearity.md). Above P1dB the curves show the model's saturation,
 not the transistors'.
 
 .. image:: plots/powerup.png
 
 Supply voltage, core current and output from a 0 V supply at typical. The
-core current settles within 1 % 1.08 us after the supply reaches 90 %.
+core current settles within 1 % 1.13 us after the supply reaches 90 %.
 
 .. image:: plots/stability.png
 
@@ -230,8 +252,8 @@ Noise circles are not drawn, because the benches give no noise parameters.
 .. image:: plots/source_sweep.png
 
 NF, gain, IIP3, Rollett K and SFDR against source impedance at typical, on
-the schematic of the core as tuned for its extraction (``make sweep``).
-50 + j0 ohm is the point chosen.
+the schematic of the first drawing of the core (``make sweep``), which was
+not run again on the second. 50 + j0 ohm is the point chosen.
 
 .. image:: plots/lna_core_layout.png
 
@@ -246,36 +268,35 @@ The drawn core (``make layout-plot``).
 The core needs three coils, each with a Q of 8 or more at 2.44 GHz. The
 figures were designed with a lumped coil whose series resistance is held
 at its 2.44 GHz value. Wiring from the core's pins to the coils adds
-capacitance to vss, and the estimates of circuit/lna.spice already hold
-20 fF at rfac and 30 fF at deg and drain. The largest extra capacitance
-that each pin takes while S11 and S21 still meet their rows at every
-corner is given below (``make coil-margin``, runs/coil_margin.md).
+capacitance to ground, and the estimates of circuit/lna.spice already hold
+20 fF at rfac and 30 fF at deg and drain. The coils are listed below.
 
-=====  =========  ========  ===========  ==============  ==============  =========================
-Pin    Coil       L (nH)    Q at         Series R        Largest extra   Set by
-                            2.44 GHz     (ohm)           C (fF)
-=====  =========  ========  ===========  ==============  ==============  =========================
-rfac   Lg to      6         8            11.50           128             S11 at ss_n40C_1v62
-       rfin
-deg    Ls to vss  0.41      8            0.79            2000            Rollett K at ff_n40C_1v98
-drain  Ld to vdd  2         8            3.83            722             S21 at ss_105C_1v62
-=====  =========  ========  ===========  ==============  ==============  =========================
+=====  ===========  ========  ===========  ==============
+Pin    Coil         L (nH)    Q at         Series R
+                              2.44 GHz     (ohm)
+=====  ===========  ========  ===========  ==============
+rfac   Lg to rfin   5.2       8            9.97
+deg    Ls to vss_in 0.55      8            1.05
+drain  Ld to vdd    2         8            3.83
+=====  ===========  ========  ===========  ==============
 
-At deg, S11 and S21 hold up to 5.8 pF, but Rollett K falls to 2.17 at
-2 pF and to 0.18 at 3 pF (ff_n40C_1v98), so 2 pF is the largest value
-swept that keeps the amplifier stable. The core's deg bus adds about
-0.04 nH in series with Ls, which lna.spice carries as an estimate. S11 of
--10 dB, the stretch row, holds with up to 50 fF extra at rfac but not with
-75 fF.
+The core's deg bus adds about 0.04 nH in series with Ls, which lna.spice
+carries as an estimate. Lg and Ld leave the core on different edges.
+Coupling between them lowers S21 and K (at k = 0.05, S21 12.05 to 10.71 dB and K 4.07 to 1.37 at typical, band S11 -8.49 dB at ff_n40C_1v98 (runs/coupling.md)_TEXT, ``make coupling``,
+runs/coupling.md). The extra capacitance that each coil pin takes
+(runs/coil_margin.md) was measured on the first drawing, with Lg at 6 nH
+and Ls at 0.41 nH, and was not run again on this one.
 
 6.2 Supply and bypass
 ~~~~~~~~~~~~~~~~~~~~~
 
-The core holds 100 pF of MIM capacitance (Cret) from vdd to vss, which
-returns the tank's RF current. Every figure was taken with 1 nH and
-0.5 ohm of supply wiring. Against a stiff rail S21 moves by 0.17 dB at
-typical and by 0.30 dB at ff_n40C_1v98 (sparam bench of ``make plots``).
-Supply wiring of more than 1 nH should be checked with the sparam bench.
+The core holds 100 pF of stacked MIM capacitance (Cret) from vdd to vss,
+which returns the tank's RF current. Every figure was taken with 1 nH and
+0.5 ohm of supply wiring. Against a stiff rail S21 moves by 0.078 dB at
+typical (the supply_return row) and by 0.208 dB at ss_105C_1v62_low
+(``signoff sim crossings/crossings.toml sparam --corner
+tt_027C_1v80,ss_105C_1v62_low --samples 0``). Supply wiring of more than
+1 nH should be checked with the sparam bench.
 
 6.3 Bias
 ~~~~~~~~
@@ -286,6 +307,32 @@ The reference starts from its own start-up after a 1 us or a 1 ms supply
 ramp and after a dip to 0.6 V, and there is no enable pin. The core
 current follows the reference over corners, 3.7 mA at ss_n40C_1v62 and
 5.4 mA at ff_n40C_1v98.
+
+6.4 Package and grounds
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The package bench places a 0.1 pF pad and a 1 nH bond on rfin, rfout and
+vdd, and a 0.2 nH bond on each ground pin, vss_in and vss. The figures
+below are from its run in ``signoff run signoff/lna.toml``.
+
+==================  ===========  ========  ========  ========  ================
+Parameter           Bound        Min       Typ       Max       Corner of worst
+==================  ===========  ========  ========  ========  ================
+S21 (dB)            >= 10        10.63     12.06     12.86     ss_105C_1v62
+S11, band (dB)      <= -8        -12.74    -10.90    -9.43     ss_n40C_1v62
+Rollett K, 0.1 to   > 1          1.004     1.004     1.005     ss_105C_1v62
+40 GHz
+abs(Delta), 0.1 to  < 1          0.9997    0.9998    0.9998    ss_105C_1v62
+40 GHz
+NF (dB)             <= 5.0       1.75      2.52      3.53      ss_105C_1v62
+==================  ===========  ========  ========  ========  ================
+
+K approaches 1 from above at 40 GHz, where the pads and bonds make both
+ports nearly lossless reflections. The amplifier needs 0.2 nH or less on
+each ground pin. With 0.3 nH on each, K falls to 0.82 at ff_n40C_1v98,
+and with 0.5 nH to 0.06 at typical (``signoff sim signoff/lna.toml package
+--corner tt_027C_1v80,ff_n40C_1v98,ss_105C_1v62 --samples 0 --at
+lground=0.3n,0.5n``).
 
 7. Real-number model
 --------------------
@@ -390,22 +437,25 @@ assumed to be a 50 ohm load.
 8. Verification status
 ----------------------
 
-Both configurations were run whole with ``signoff run`` and, with nothing
-pending, with ``signoff run --release``. Every run ends in SIGNOFF PASS.
+Both configurations were run whole with ``signoff run``. The release bars
+were not run on the second drawing, because an item is pending.
 
 =======================  ===============  ==================================================
 Configuration            Verdict          Checks
 =======================  ===============  ==================================================
 signoff/lna_core.toml    SIGNOFF PASS     DRC (KLayout deck and Magic's full rules), LVS,
                                           core_s21 on the extracted core at four corners
-                                          (worst 12.89 dB), layout fault caught
-signoff/lna.toml         SIGNOFF PASS     every row of section 4 at five corners with
-                                          lna_core extracted, mismatch run of 20 samples,
-                                          two goals, circuit fault caught by s21 and model
-                                          fault caught by model_s21
+                                          (worst 10.36 dB), layout fault caught by LVS
+signoff/lna.toml         SIGNOFF OPEN     every row of section 4 and section 6.4 at five
+                                          corners with lna_core extracted, mismatch run of
+                                          20 samples, two goals, circuit fault and open
+                                          bypass caught by s21, model fault caught by
+                                          model_s21, open bypass not caught by kick
 =======================  ===============  ==================================================
 
-signoff/pending is empty: no row of the specification is open. The model's
+signoff/pending holds one item: the open cascode bypass leaves the
+amplifier stable, so the kick row, which looks for ringing, does not
+catch it. Every row of the specification is met. The model's
 testbench passes in Verilator (``make model``). DRC's antenna and density
 rules are not run, the extraction holds capacitance only, and cgm_bias is
 simulated from its schematic because it is not drawn.

@@ -6,22 +6,26 @@ nahant-front design note
 
 The amplifier is a cascode common-source stage with inductive source
 degeneration for the 2.400 to 2.484 GHz WLAN band. M1 and M2 are
-nfet_01v8 devices of 480/0.15 um, each 120 fingers of 4 um. The gate coil
-Lg (6 nH) and the degeneration coil Ls (0.41 nH, plus about 0.04 nH of the
-core's own deg wiring) resonate the input with M1's gate capacitance at
-2.44 GHz, and gm Ls / Cgs together with the coil losses gives the input
-its 50 ohm real part. The drain coil Ld (2 nH) resonates with C1 in series
-with C2 and the drain capacitance near 2.47 GHz. The tap between C1
+nfet_01v8 devices of 480/0.15 um, each twenty islands of 16 fingers of
+1.5 um. The gate coil Lg (5.2 nH) and the degeneration coil Ls (0.55 nH,
+plus about 0.04 nH of the core's own deg wiring) resonate the input with
+M1's gate capacitance at 2.44 GHz, and gm Ls / Cgs together with the coil
+losses gives the input its real part. The drain coil Ld (2 nH) resonates
+with C1 in series with C2 and the drain capacitance. The tap between C1
 (3.1 pF) and C2 (2.2 pF) maps the 50 ohm load to about 150 ohm at the
 drain and sets a loaded Q near 3. A snubber of 100 ohm and 0.2 pF from the
-drain to vss keeps the stage unconditionally stable above the band.
+drain to vss_in keeps the stage unconditionally stable above the band.
 
 A constant-gm beta multiplier (cgm_bias) sources 250 uA into a replica of
-the input stage, Mr2 over Mr1, each 6 of the core's 120 fingers. The
-replica's gate voltage reaches M1 through a 20 kohm res_high_po choke, and
-a 5.1 pF MIM capacitor couples the gate coil to M1. A res_high_po divider
-holds the cascode gate at 0.65 of vdd, bypassed by 11 pF. The drain coil
-returns through 100 pF of MIM (Cret) inside the core.
+the input stage, Mr2 over Mr1, each one island of the same 16 fingers, so
+the mirror ratio is 1:20. The replica's gate voltage reaches M1 through a
+20 kohm res_high_po choke, and a 5.1 pF MIM capacitor couples the gate
+coil to M1. A res_high_po divider holds the cascode gate at 0.65 of vdd.
+MOS capacitors of about 5 pF directly over M2 bypass it, through about
+25 ohm that damps the gate loop. The drain coil returns through 100 pF of
+stacked MIM (Cret) inside the core. The core has two grounds: vss_in for
+the input stage, its rings, the substrate, the bypass and the snubber, and
+vss for C2 and Cret.
 
 The capacitor values above are those of the schematic. The core is drawn
 (section 4), and every figure below is from ``signoff run
@@ -48,8 +52,8 @@ has more gate capacitance and needs less gate inductance, and so less loss.
 The current density is 10.4 uA/um at typical and 7.7 uA/um at
 ss_n40C_1v62. IIP3 is judged by the twotone bench rather than by the
 density alone, because the source degeneration and the input match set it
-here. The bench finds -4.7 dBm at the worst corner (ss_n40C_1v62_low) and
-+0.5 dBm at typical.
+here. The bench finds -4.5 dBm at the worst corner (ss_n40C_1v62_low) and
++0.8 dBm at typical.
 
 2.3 Supply
 ~~~~~~~~~~
@@ -58,12 +62,12 @@ The stage runs from the 1.8 V rail. The drain sits at the supply through
 Ld, so the stack's headroom is set by the cascode gate, which the divider
 holds at 0.65 of vdd. The ratio is centred between M1's margin over
 saturation when slow and cold with low passives and the replica cascode's
-when fast and hot with high passives at 1.98 V. M1 keeps 113 mV at
-ss_n40C_1v62_low, and 87 mV at the worst point of the drift bench's own
-supply and temperature sweep there. The replica cascode keeps 255 mV at
-ff_n40C_1v98 and 161 mV at the worst point of its sweep, and 113 mV at
-its own worst case (``make crossings``, runs/crossings.md). The supply
-power is 9.57 mW at typical against the specification's 12 mW.
+when fast and hot with high passives at 1.98 V. M1 keeps 84 mV at
+ss_n40C_1v62_low, and 65 mV at the worst point of the drift bench's own
+supply and temperature sweep there. The replica cascode keeps 297 mV at
+ff_n40C_1v98 and 193 mV at the worst point of its sweep (``signoff run
+signoff/lna.toml``), and runs/crossings.md gives both at every crossing.
+The supply power is 9.43 mW at typical against the specification's 12 mW.
 
 2.4 Coil Q
 ~~~~~~~~~~
@@ -72,7 +76,7 @@ Every coil is a lumped model with the specification's Q of 8 at 2.44 GHz,
 and sits outside the drawn core. The series resistance is held at its
 2.44 GHz value and makes the coil's noise. With Q 8 the gate coil
 contributes about 0.3 to the noise factor, so the budget of 5 dB is met
-with room (2.03 dB at typical, 2.76 dB at ss_105C_1v62).
+with room (2.41 dB at typical, 3.37 dB at ss_105C_1v62).
 
 2.5 Bias
 ~~~~~~~~
@@ -92,15 +96,17 @@ once the loop runs.
 ~~~~~~~~~~~~~~~~~~~
 
 The kit's nfet_01v8 model has no gate resistance, and the extraction holds
-capacitance only, so the gate resistance is estimated and not simulated.
-At L = 0.15 um the kit's generator contacts each finger at one end only,
-on alternate sides. With 120 fingers of 4 um and a poly sheet resistance
-of about 48 ohm per square, R_g = R_poly W_f / (3 n_f L) =
-48 x 4 / (3 x 120 x 0.15) = 3.6 ohm. In series with the 50 ohm source it
-adds about 0.07 to the noise factor at 27 C and 0.09 at 105 C. The source
-metal covers a quarter of each finger (section 4), which leaves about
-0.7 ohm of local interconnect in M1's source and adds about 0.015. Together
-they would take the worst NF from 2.76 dB to about 3.0 dB.
+capacitance only, so the gate resistance is estimated. At L = 0.15 um the
+kit's generator contacts each finger at one end only, on alternate sides.
+With n_f = 320 fingers of W_f = 1.5 um, a poly sheet resistance R_poly
+and a contact resistance R_c,
+
+R_g = (R_poly W_f / (3 L) + R_c) / n_f,
+
+which gives 0.98 ohm at typical (48.2 ohm/sq, 152 ohm) and 1.37 ohm at
+the high corner (55.8 ohm/sq, 252 ohm), for M1 and for M2. ``make
+gate-resistance`` places it in series with both devices' gates in a copy
+of the extracted netlist (runs/gate_resistance.md).
 
 3. Compromise source match
 --------------------------
@@ -116,7 +122,9 @@ The figure below is from that run, and doc/source_sweep.csv holds its
 table. The amplifier's own netlist is used at each point, with the gate coil
 changed in a copy. The sweep runs on the schematic of the core, as tuned
 for its extraction, because the sweep's decks are plain ngspice decks that
-do not read the extracted netlist.
+do not read the extracted netlist. The sweep and the figures of this section
+were made on the first drawing of the core, with Lg at 6 nH and Ls at
+0.41 nH, and were not run again on the second.
 
 .. image:: plots/source_sweep.png
 
@@ -139,7 +147,7 @@ Rollett K is 8.8 or more at every point, so stability does not bind
 either. The point 50 + j0 is kept. It lies within 0.7 dB of the highest
 SFDR on the grid, holds the gain within 0.6 dB of its peak and the noise
 figure within 0.5 dB of its minimum, and keeps the input matched (S11 of
--12.2 dB or lower at every corner on the extracted core). Reaching the
+-10.1 dB or lower at every corner on the second drawing's extraction). Reaching the
 grid's SFDR peak at 200 - j40 ohm would cost 2.6 dB of gain and a 4:1
 input match.
 
@@ -149,7 +157,7 @@ input match.
 The core (lna_core) is drawn in Magic by layout/lna_core.tcl, which places
 the kit's device generators at fixed coordinates and joins them with
 straight metal. ``make layout`` writes build/layout/lna_core.gds. The cell
-measures 366.5 x 278.9 um (0.102 mm2, ``signoff run
+measures 218.1 x 244.0 um (53,219 um2, ``signoff run
 signoff/lna_core.toml``), and the figure below is drawn from that GDS by
 ``make layout-plot``.
 
@@ -158,54 +166,79 @@ signoff/lna_core.toml``), and the figure below is drawn from that GDS by
 4.1 Floorplan
 ~~~~~~~~~~~~~
 
-The RF pins (rfac, deg, drain and tap) and the supply pins leave on the
-west edge, facing the off-core coils, and iref enters from the south.
-M1's row lies above Cc, with M2's row on top of it and the drain bus, C1
-and C2 above that, so the RF path runs upward through the cell in the
-order of the circuit. Cret (fifty-five 30 um units) fills the north side
-above the vdd bar and sets the cell's width with its eleven columns. The
-choke and the divider stand east of the array, away from the tank, with Cb
-east of them along the south edge, and the snubber sits at the east end of
-the drain bus beside C1. The south-east corner, about 150 x 117 um under
-Cret and east of Cb, is left empty.
+The input pins (rfac, deg, iref and vss_in) leave on the south edge and
+the output and supply pins (drain, tap, vdd and vss) on the east edge, so
+Lg and Ld can be placed on different sides of the core. Cc's three units
+sit along the south edge under M1's row. M2's row lies on top of M1's,
+the bypass row on top of M2's, then the drain bus, and C1 and C2 above
+it, so the RF path runs upward through the cell in the order of the
+circuit. The snubber and the divider stand west of C2. Cret fills the
+north of the cell.
 
-M1's source leaves on its own 4 um metal 3 bus to the deg pin and never
-touches a guard ring. From the far fingers the bus runs about 80 um, and
-fed along its length it adds about 0.04 nH in series with Ls. Magic does
-not extract it, so lna.spice carries it as an estimate beside the wire
-capacitances. The path from M2's gates to Cb, about 90 um of metal 4, is
-estimated at 0.15 to 0.2 nH. ``make gate-path`` simulates it with 3.6 ohm
-of gate resistance: K stays at 5.5 or more up to 0.2 nH at typical and
-at ff_n40C_1v98, and falls below 1 only at 0.4 nH (runs/gate_path.md).
+M1's source leaves on its own metal 3 bus to the deg pin and never
+touches a guard ring. Fed along its length it adds about 0.04 nH in
+series with Ls, which Magic does not extract, so lna.spice carries it as
+an estimate beside the wire capacitances.
 
-4.2 Matching
-~~~~~~~~~~~~
+4.2 Islands and matching
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each transistor row runs dummy, half of the main device (60 fingers),
-dummy, replica (6 fingers), dummy, half of the main device, dummy, so Mr1
-shares M1's centroid and Mr2 shares M2's. Every device of a row keeps the
-4 um finger and its orientation. Each device is its own generator cell
-with its own guard ring, so the gap across a device boundary is about
-2.1 um rather than the 0.48 um finger pitch, and the dummies do less for
-the replica's edges than dummies at the finger pitch would. The mismatch
-run gives an S21 sigma of 0.15 dB.
+Each transistor row holds a dummy island, ten main islands, the replica
+island, ten main islands and a dummy island, all the same 16-finger
+island of 1.5/0.15 um. Every finger of the mirror then sees the same
+diffusion ends, sa = sb = 0.31 um and sd = 0.33 um, which the layout
+script prints. The stress bench sets these on Mr1 and on M1 and compares
+the mirror ratio with its value without them. The ratio moves by
+0.33 % to 0.43 % at typical and at the two slow corners, against 24 % for the first drawing, whose replica was a
+6-finger island beside 60-finger halves.
 
-4.3 What the extraction moved
+4.3 Cascode bypass
+~~~~~~~~~~~~~~~~~~
+
+The bypass is a row of nfet_01v8 capacitors of 5/1 um fingers, 60 on each
+side of the choke, directly over M2's row inside the same ring. Its gate
+bar lies 1.55 um from M2's gate strap. Its sources and drains return on
+the ring's upper side, which meets M2's ring only at the row's ends, so
+the loop from M2's gates through the bypass can reach about 0.1 nH.
+Without damping, 0.02 nH in that loop takes K below 1 near 40 GHz. Each
+half therefore reaches vcas through two res_high_po units of about
+100 ohm in parallel, placed at the row's outer ends, and ``make gate-path``
+holds K above 1 from 10 to 40 GHz with twice the estimate
+(runs/gate_path.md).
+
+4.4 Grounds
+~~~~~~~~~~~
+
+vss_in taps the substrate and carries M1's and M2's rings, the resistors'
+bodies, the bypass, the snubber and R2's foot, and its pin lies beside deg
+so that Ls returns next to M1's source. vss carries C2's bottom plates and
+Cret's lower plates as metal only, because two nets that both tap the
+substrate are joined by the extraction. The snubber returns on vss_in: on
+vss, its current above the band closed through both ground bonds, and
+0.2 nH on each took K to 0.54 near 8 GHz in the package bench.
+
+4.5 Stacked capacitors
+~~~~~~~~~~~~~~~~~~~~~~
+
+Cret is thirty stacks of a 30 um cap_mim_m3_1 under a 26 um
+cap_mim_m3_2 from the same corner, the lower unit contacted on its west
+side and the upper on its east side. The two share the metal 4 plate on
+vdd, and vss joins the lower bottom plate to the upper top plate by via 4
+outside each stack. Cret keeps its 100 pF in about half the area of the
+first drawing's 55 single units. supply_return is 0.078 dB at typical and
+0.208 dB at ss_105C_1v62_low (``signoff sim crossings/crossings.toml
+sparam --corner tt_027C_1v80,ss_105C_1v62_low --samples 0``).
+
+4.6 What the extraction moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extraction holds 6.07 pF of wiring capacitance, 4.6 pF of which lies
-between Cret's plates. The rest that matters is across the tap
-capacitors (147 fF from the drain to the tap and 137 fF from the tap to
-vss), across Cc (230 fF), and 28 fF from M1's gate to its drain. The tank
-fell from 2.47 to 2.34 GHz and band S11 rose to -9.0 dB on the first
-extraction, so C1, C2, Lg and Ls were tuned on the extracted core.
-
-The kit's generator draws source and drain metal along the whole finger.
-In M2 every drain stripe then ran beside a source stripe, and the 95 fF
-between them made the drain's conductance negative above 7 GHz (K of
--1.52 at 10 GHz). The script now covers only the quarter of each finger at
-the end of its strap, which leaves 38 fF (mostly the local interconnect
-stripes), and the drain snubber restores K to 6.7 or more at every corner.
+The extraction holds 5,531 fF of wiring capacitance, most of it between
+Cret's plates. The islands' wiring adds 113 fF from rfg to vss_in, 71 fF
+from rfg to deg and 53 fF from rfg to M1's drain, and 65 fF from the drain
+to vss_in. S21 at typical fell from 14.24 dB on the schematic to 12.18 dB
+on the first extraction with the earlier coils, and the input's real part
+to 27 ohm. Lg and Ls were retuned to 5.2 and 0.55 nH on the extraction.
+The gain was not won back, and S21 at ss_105C_1v62 is 10.36 dB.
 
 5. Real-number model
 --------------------
@@ -274,7 +307,7 @@ a dead time is fitted to the 10 % and 99 % points of the core current, both
 timed from the supply's 90 % point, which is also V_on. The band shapes are
 one-resonance fits over 2.34 to 2.54 GHz, refused where they miss the
 simulated response by more than 2 %. The input network's fit peaks near
-2.12 GHz with a Q of 1.3, below the carrier, because the degeneration's
+2.10 GHz with a Q of 1.26, below the carrier, because the degeneration's
 real part grows with frequency.
 
 The bench then builds the model in Verilator in its run folder, runs it for
@@ -282,8 +315,8 @@ S21, IIP3, P1dB, NF and the settling time, simulates the whole LNA's S21 on
 transistors at the same corner, and prints s21_error_db and
 sfdr_db = 2/3 (IIP3 - MDS), with MDS = -174 dBm/Hz + NF + 10 log10(20 MHz)
 as in the paper of section 3. At typical it prints an S21 error of
-0.0014 dB, a model S21 of 14.09 dB, IIP3 +0.58 dBm, NF 2.03 dB and SFDR
-66.4 dB, and the largest error over the five corners is 0.011 dB at
+0.0063 dB, a model S21 of 12.05 dB, IIP3 +0.68 dBm, NF 2.40 dB and SFDR
+66.2 dB, and the largest error over the five corners is 0.013 dB at
 ss_n40C_1v62_low (``signoff run signoff/lna.toml``).
 
 5.3 What the model leaves out
@@ -291,7 +324,7 @@ ss_n40C_1v62_low (``signoff run signoff/lna.toml``).
 
 The third-order term is the input stage's, with the drain held, so the
 tank's own swing adds no distortion in the model. The transistors' twotone
-bench reads +0.45 dBm at typical against the block's +0.59 dBm. Input and
+bench reads +0.77 dBm at typical against the block's +0.65 dBm. Input and
 output match, reverse gain and the start-up waveform are not modelled, and
 the bias state scales the gain linearly while it settles. Noise is white
 at the source and shaped by the two band shapes.
@@ -301,10 +334,10 @@ at the source and shaped by the two band shapes.
 
 tests/faults/drain_coil_to_ground.patch puts the tank's supply pin on vss
 in the top cell, a slip on one instance line. The transistors lose their
-drain voltage and their S21 falls to -17.3 dB at typical, while the
-input-stage block holds the drain at the supply itself and the tank block
-writes its own instance line, so the model stays at 14.09 dB. model_s21
-then reads 30.3 to 32.2 dB over the five corners (the faults check of
+drain voltage and their S21 collapses, while the input-stage block holds
+the drain at the supply itself and the tank block writes its own instance
+line, so the model keeps its gain. model_s21 then reads 27.2 to 29.7 dB
+over the five corners (the faults check of
 ``signoff run signoff/lna.toml``). A pytest
 holds each block deck's instances equal to the top cell's, so that the
 blocks follow every cell that the LNA uses.

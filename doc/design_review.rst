@@ -297,8 +297,9 @@ and the change alone.
        with an added inductance and 3.6 ohm of gate resistance by make
        gate-path: K stays at 5.49 or more up to 0.2 nH and 1.68 at
        0.3 nH, and falls below 1 at 0.4 nH, twice the estimate. Cb was
-       not moved to M2's gate strap.
-     - make gate-path, runs/gate_path.md.
+       not moved to M2's gate strap. These figures are history: the grid
+       stopped at 10 GHz, and finding L2 in section 4 replaces this fix.
+     - make gate-path on the first drawing.
    * - X4
      - The generator contacts each 0.15 um gate at one end only, so M1's
        gate resistance is about 3.6 ohm, not 0.9 ohm, and the source
@@ -308,8 +309,9 @@ and the change alone.
      - The design note's noise estimate was corrected. Neither resistance
        is simulated, because the extraction holds capacitance only. They
        add about 0.1 to the noise factor at 105 C, which would take the
-       worst NF from 2.76 dB to about 3.0 dB.
-     - Estimate in the design note, not simulated.
+       worst NF from 2.76 dB to about 3.0 dB. History: the contacts were
+       left out of this estimate, and finding L4 in section 4 replaces it.
+     - Estimate in the design note of the first drawing, not simulated.
    * - X5
      - A res_high_po of the kit's minimum length (0.5 um) fails Magic's
        full rules, which take the contact surround off each end of the
@@ -317,3 +319,99 @@ and the change alone.
      - minor
      - The snubber resistor is 0.51 um in the schematic and the layout.
      - DRC of the drawn core.
+
+4. Drawn core, second pass
+--------------------------
+
+The drawn core met every row on ideal benches, and a review of its layout
+with independent decks on the same extraction found the cases below. The
+second drawing fixes each of them, and the rows and runs in the last
+column hold the fixes. Figures are from ``signoff run signoff/lna.toml``
+and ``signoff run signoff/lna_core.toml`` on the second drawing unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Mr1 was its own 6-finger island beside 60-finger halves of M1. With
+       the diffusion ends of the drawing (sa = sb = 0.31 um,
+       sd = 0.33 um) the core current rose 24 % against the simulation
+       without them.
+     - serious
+     - M1 and M2 are each 20 islands of the replica's own 16 fingers of
+       1.5 um, with the replica in the middle of each row and a dummy
+       island at each end, so every island has the same ends. The layout
+       script prints sa, sb and sd.
+     - mirror_stress at tt_027C_1v80, ss_n40C_1v62 and ss_105C_1v62:
+       0.33 % to 0.43 %, worst at tt_027C_1v80.
+   * - L2
+     - Cb sat about 90 um from M2's gates. With 0.2 nH in the gate path K
+       fell to -4.5 between 13 and 18 GHz, and a 1 mV kick grew into an
+       18 GHz oscillation.
+     - serious
+     - A local MOS-capacitor bypass (l = 1 um, about 5 pF) in two halves
+       directly over M2's row, each reaching vcas through about 50 ohm.
+       The series resistance damps the loop, which Magic does not
+       extract and whose return through the ring may reach 0.1 nH
+       (failure note "Cascode gate loop under 0.1 nH"). The snubber is kept at
+       100 ohm and 0.2 pF.
+     - k_factor_40g and delta_40g at five corners: K 4.94 or more
+       (ff_n40C_1v98), abs(Delta) 0.9984 or less. kick at five corners: 1.2e-4
+       or less. make gate-path to 0.2 nH: K from 10 to 40 GHz 3.55 or more at
+       0.2 nH, kick 1.17e-4 at ff_n40C_1v98 (runs/gate_path.md). A layout slip
+       that leaves the bypass open is caught by s21 (7.22 dB at ss_105C_1v62).
+       The amplifier stays stable without the bypass, so the kick row does not
+       catch it, and that fault entry stands in signoff/pending.
+   * - L3
+     - One vss pin 160 um from M1's ring carried Ls's return, C2, Cret and
+       the snubber. 1 nH bonds took K to -0.58, and 0.1 nH on ground
+       alone to 0.21.
+     - serious
+     - Two ground pins with wide straps: vss_in beside deg for Ls, the
+       rings, the substrate, the bypass and the snubber, and vss on the
+       east edge for C2 and Cret. The snubber first returned on vss, which
+       left K at 0.54 near 8 GHz in the package (failure note "Drain
+       snubber returned across the ground bonds").
+     - package bench at five corners: S21 10.63 dB, S11 -9.43 dB, NF 3.53 dB
+       at worst, K 1.004 or more and abs(Delta) 0.9998 or less from 0.1 to 40
+       GHz. The datasheet asks for 0.2 nH or less on each ground pin.
+   * - L4
+     - One poly contact a 4 um finger gave R_g of about 5.3 ohm at typical
+       and 6.9 ohm at the high corner, for M1 and for M2.
+     - serious
+     - Fingers of 1.5 um, 320 of them a device, so R_g with contacts is
+       0.98 ohm at typical and 1.37 ohm at the high corner.
+     - make gate-resistance: worst NF 3.37 to 3.44 dB and S21 10.36 to 10.29
+       dB at ss_105C_1v62 (runs/gate_resistance.md).
+   * - L5
+     - rfac, deg, drain, tap and vdd left within 107 um of each other on
+       the west edge, so Lg and Ld must sit side by side.
+     - serious
+     - rfac, deg, iref and vss_in leave on the south edge, and drain, tap,
+       vdd and vss on the east edge. lna.spice carries a coupling k
+       between Lg and Ld, zero by default.
+     - make coupling: at k = 0.05, S21 12.05 to 10.71 dB and K 4.07 to 1.37 at
+       typical, band S11 -8.49 dB at ff_n40C_1v98 (runs/coupling.md).
+   * - L7
+     - Cret's 55 units took 56 % of a 102,206 um2 cell.
+     - minor
+     - Cret is thirty stacks of a 30 um cap_mim_m3_1 under a 26 um
+       cap_mim_m3_2, and the cell measures 218.1 x 244.0 um
+       (53,219 um2).
+     - The area figure of ``signoff run signoff/lna_core.toml``.
+       supply_return at typical: 0.078 dB.
+   * - P5
+     - Long-gate MOS capacitors in Cret would add loss to Ld's return.
+     - minor
+     - Cret is MIM alone. The only MOS capacitors are the cascode bypass's,
+       at l = 1 um.
+     - supply_return at typical 0.078 dB, and 0.208 dB at
+       ss_105C_1v62_low (``signoff sim crossings/crossings.toml sparam
+       --corner tt_027C_1v80,ss_105C_1v62_low --samples 0``).

@@ -1,0 +1,20 @@
+Drain snubber returned across the ground bonds
+==============================================
+
+With the two ground pins drawn, the package bench (0.2 nH on each ground
+pin, 1 nH and 0.1 pF on rfin, rfout and vdd) read a Rollett K of 0.54 at
+8.25 GHz at typical, with Lg at 5 nH and Ls at 0.5 nH (``signoff sim
+signoff/lna.toml package --corner tt_027C_1v80 --at lg=5.0n --at
+ls=0.5n``). The bare sparam bench gave K of 6.5 or more on the same
+extraction. Plain ngspice reruns of a copy of that run folder, each with
+one bond shorted, showed the bond on vss_in to be the cause (K of 5.4
+without it), while the bond on vss alone did not lower K.
+
+The drain snubber returned on vss, the tank's ground, so the drain current
+that it carries above the band closed through both ground bonds on its way
+back to M1 and M2, and the bounce of vss_in drove the cascode gate through
+its local bypass. The snubber's resistor now returns on vss_in, the ground
+of M1, M2 and the bypass. K in the package is then 1.35 at 10 GHz and
+stays above 1 to 40 GHz, where the network is passive and K approaches 1
+from above. In the same reruns 0.3 nH on vss_in brought K down to 0.99
+near 4.1 GHz, so the datasheet asks for 0.2 nH or less on each ground pin.

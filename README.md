@@ -19,31 +19,36 @@ unconditionally stable.
                       |                 |                  |
                   Ld (2 nH)         cgm_bias          cascode_bias
                       |   Cret 100 pF   | iref              | vcas (0.65 vdd)
-          drain ------+---- snubber     |                  |
+          drain ------+---- snubber     |                  +-- 25 ohm -- Cb 5 pF
             |         C1   100 ohm,     |                  |
-            |         |    0.2 pF       |                  |
+            |         |    0.2 pF to    |                  |
+            |         |    vss_in       |                  |
             |         +---- tap = rfout (50 ohm)           |
            M2 <-------|-----------------|------------------+
             |         C2                |
            M1         |                 +--> replica_bias: Mr2 over Mr1, 1:20
             |        vss                          |
- rfin -Lg (6 nH)- rfac --Cc 5 pF-- rfg ----Rchoke 20 kohm---- vbias
+ rfin -Lg (5.2 nH)- rfac --Cc 5 pF-- rfg ----Rchoke 20 kohm---- vbias
                           |
-              deg -Ls (0.41 nH)- vss
+              deg -Ls (0.55 nH)- vss_in
 ```
 
 The core (lna_core: cascode_core, replica_bias and cascode_bias) is drawn
 in Magic. The coils, each a lumped model with a Q of 8 at 2.44 GHz, and the
-bias (cgm_bias) sit outside it, in the top cell lna.
+bias (cgm_bias) sit outside it, in the top cell lna (pins rfin, rfout,
+vdd, vss_in and vss). The core has two grounds: vss_in, beside deg, for
+Ls's return, the input stage, the substrate and the cascode bypass, and
+vss, on the output edge, for C2 and Cret. Each ground pin needs a bond of
+0.2 nH or less.
 
 | File | Contents |
 |---|---|
-| circuit/cascode_core.spice | M1 and M2 (480/0.15, 120 fingers), tap capacitors C1 and C2, drain snubber |
-| circuit/replica_bias.spice | replica Mr1 and Mr2 (24/0.15), choke, coupling capacitor |
-| circuit/cascode_bias.spice | res_high_po divider, cascode bypass, RF return Cret |
+| circuit/cascode_core.spice | M1 and M2 (480/0.15, 20 islands of 16 fingers), local cascode bypass with its damping resistors, tap capacitors C1 and C2, drain snubber |
+| circuit/replica_bias.spice | replica Mr1 and Mr2 (24/0.15, one 16-finger island each), choke, coupling capacitor |
+| circuit/cascode_bias.spice | res_high_po divider, RF return Cret in stacked MIM |
 | circuit/cgm_bias.spice | beta multiplier (K = 4), cascodes, start-up, 250 uA output |
 | circuit/lna_core.spice | the drawn core, kit devices only |
-| circuit/lna.spice | the top: input network and tank (coils and wiring estimates), core and bias |
+| circuit/lna.spice | the top: input network and tank (coils and wiring estimates), core and bias, with the coils and the Lg to Ld coupling as parameters |
 | circuit/coil.spice | lumped coil with its series loss |
 | layout/lna_core.tcl | Magic script that draws the core from the kit's generators |
 | model/lna_model.sv | real-number envelope model for chip simulations |
@@ -53,58 +58,73 @@ bias (cgm_bias) sit outside it, in the top cell lna.
 
 ## 2. Results
 
-The extracted figures are from `signoff run signoff/lna.toml`, the run
-that CI makes, with lna_core extracted from its layout (capacitance only)
-and cgm_bias on its schematic. The schematic figures are from `signoff sim
-signoff/lna.toml sparam noise twotone drift powerup bias_start --schematic
---samples 0` on the same sources, with every MOS's junction areas and the
-wire estimates of lna.spice. Corners are the four locked ones and
+The figures are from `signoff run signoff/lna.toml`, the run that CI
+makes, with lna_core extracted from its layout (capacitance only) and
+cgm_bias on its schematic. Corners are the four locked ones and
 ss_n40C_1v62_low (slow transistors, low passives), the worst crossing for
 IIP3. The model rows are marked (model), with the model's parameters taken
-from block simulations of the extracted core in the same run.
+from block simulations of the extracted core in the same run. The
+schematic-only runs were not repeated for the second drawing of the core.
 
-| Row | Limit | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Worst corner (extracted) |
-|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 14.66 dB | 13.84 dB | 14.09 dB | 12.89 dB | ss_105C_1v62 |
-| NF at 2.44 GHz | at most 5.0 dB | 1.87 dB | 2.50 dB | 2.03 dB | 2.76 dB | ss_105C_1v62 |
-| S11, 2.400 to 2.484 GHz | at most -8 dB | -12.2 dB | -11.3 dB | -12.8 dB | -12.2 dB | ss_n40C_1v62 |
-| IIP3 | at least -10 dBm | +0.2 dBm | -5.1 dBm | +0.5 dBm | -4.7 dBm | ss_n40C_1v62_low |
-| Rollett K, 0.1 to 10 GHz | above 1 | 10.1 | 7.20 | 9.37 | 6.72 | ff_n40C_1v98 |
-| Delta, 0.1 to 10 GHz | below 1 | 0.994 | 0.994 | 0.994 | 0.994 | tt_027C_1v80 |
-| S21 drift, supply and temperature | at most 1.5 dB | 0.30 dB | | 0.33 dB | | tt_027C_1v80 |
-| S21 sigma over 20 mismatch samples | at most 0.5 dB | not run | | 0.15 dB | | tt_027C_1v80 |
-| Drift plus three sigma | at most 1.5 dB | not run | | 0.78 dB | | |
-| Gain after power-up | at least 10 dB | 14.66 dB | 13.82 dB | 14.08 dB | 12.88 dB | ss_105C_1v62 |
-| Start-up | at most 10 us | 1.02 us | 1.44 us | 1.08 us | 1.50 us | ss_105C_1v62 |
-| Supply power | at most 12 mW | 9.57 mW | | 9.57 mW | | tt_027C_1v80 |
-| Model S21 against the transistors (model) | at most 0.5 dB | not run | | 0.0014 dB | 0.011 dB | ss_n40C_1v62_low |
-| SFDR in 20 MHz, stretch (model) | at least 60 dB | not run | | 66.36 dB | | tt_027C_1v80 |
+| Row | Limit | Typical | Worst | Worst corner |
+|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 10 dB | 12.05 dB | 10.36 dB | ss_105C_1v62 |
+| NF at 2.44 GHz | at most 5.0 dB | 2.41 dB | 3.37 dB | ss_105C_1v62 |
+| S11, 2.400 to 2.484 GHz | at most -8 dB | -10.36 dB | -10.14 dB | ss_n40C_1v62 |
+| IIP3 | at least -10 dBm | +0.77 dBm | -4.52 dBm | ss_n40C_1v62_low |
+| Rollett K, 0.1 to 10 GHz | above 1 | 4.07 | 3.23 | ff_n40C_1v98 |
+| Delta, 0.1 to 10 GHz | below 1 | 0.994 | 0.994 | tt_027C_1v80 |
+| S21 drift, supply and temperature | at most 1.5 dB | 0.32 dB | | tt_027C_1v80 |
+| S21 sigma over 20 mismatch samples | at most 0.5 dB | 0.19 dB | | tt_027C_1v80 |
+| Drift plus three sigma | at most 1.5 dB | 0.90 dB | | |
+| Gain after power-up | at least 10 dB | 12.04 dB | 10.34 dB | ss_105C_1v62 |
+| Start-up | at most 10 us | 1.13 us | 1.53 us | ss_105C_1v62 |
+| Supply power | at most 12 mW | 9.43 mW | | tt_027C_1v80 |
+| Model S21 against the transistors (model) | at most 0.5 dB | 0.0063 dB | 0.013 dB | ss_n40C_1v62_low |
+| SFDR in 20 MHz, stretch (model) | at least 60 dB | 66.18 dB | | tt_027C_1v80 |
+| S11 over the band, stretch | at most -10 dB | -10.36 dB | -10.14 dB | ss_n40C_1v62 |
 
 The project adds rows of its own to the same run, with bounds that are the
 design's rather than the specification's.
 
-| Row | Bound | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Worst corner (extracted) |
-|---|---|---|---|---|---|---|
-| Reference after a 1 ms ramp or a dip to 0.6 V | at least 125 uA | 252 uA | 182 uA | 252 uA | 182 uA | ss_n40C_1v62 |
-| Start-up current once the loop runs | at most 2 uA | 0.27 uA | 0.47 uA | 0.27 uA | 0.47 uA | ff_n40C_1v98 |
-| M1 margin over saturation | at least 50 mV | 280 mV | 117 mV | 280 mV | 113 mV | ss_n40C_1v62_low |
-| Mr2 margin over saturation | at least 50 mV | 367 mV | 259 mV | 367 mV | 255 mV | ff_n40C_1v98 |
-| M1 margin, worst of the drift sweep | at least 50 mV | 163 mV | 91 mV | 163 mV | 87 mV | ss_n40C_1v62_low |
-| Mr2 margin, worst of the drift sweep | at least 50 mV | 200 mV | 165 mV | 200 mV | 161 mV | ff_n40C_1v98 |
-| S21, bench supply against a stiff rail | at most 0.3 dB | 0.26 dB | | 0.17 dB | | tt_027C_1v80 |
-| Power-up gain against S21 | at most 0.3 dB | 0.004 dB | | 0.011 dB | | tt_027C_1v80 |
+| Row | Bound | Typical | Worst | Worst corner |
+|---|---|---|---|---|
+| Reference after a 1 ms ramp or a dip to 0.6 V | at least 125 uA | 252 uA | 182 uA | ss_n40C_1v62 |
+| Start-up current once the loop runs | at most 2 uA | 0.27 uA | 0.47 uA | ff_n40C_1v98 |
+| M1 margin over saturation | at least 50 mV | 257 mV | 84 mV | ss_n40C_1v62_low |
+| Mr2 margin over saturation | at least 50 mV | 392 mV | 297 mV | ff_n40C_1v98 |
+| M1 margin, worst of the drift sweep | at least 50 mV | 139 mV | 65 mV | ss_n40C_1v62_low |
+| Mr2 margin, worst of the drift sweep | at least 50 mV | 225 mV | 193 mV | ff_n40C_1v98 |
+| S21, bench supply against a stiff rail | at most 0.3 dB | 0.078 dB | | tt_027C_1v80 |
+| Power-up gain against S21 | at most 0.3 dB | 0.0069 dB | | tt_027C_1v80 |
+| Rollett K, 10 to 40 GHz | above 1 | 6.86 | 4.94 | ff_n40C_1v98 |
+| Delta, 10 to 40 GHz | below 1 | 0.998 | 0.998 | ss_105C_1v62 |
+| Kick, late over early ringing | at most 0.1 | 1.06e-4 | 1.21e-4 | ss_n40C_1v62_low |
+| S21 in the package | at least 10 dB | 12.06 dB | 10.63 dB | ss_105C_1v62 |
+| S11 in the package, over the band | at most -8 dB | -10.90 dB | -9.43 dB | ss_n40C_1v62 |
+| Rollett K in the package, 0.1 to 40 GHz | above 1 | 1.004 | 1.004 | ss_105C_1v62 |
+| Delta in the package, 0.1 to 40 GHz | below 1 | 0.9998 | 0.9998 | ss_105C_1v62 |
+| NF in the package | at most 5.0 dB | 2.52 dB | 3.53 dB | ss_105C_1v62 |
+| Mirror ratio under diffusion stress | at most 3 % | 0.43 % | 0.43 % | tt_027C_1v80 |
 
-The drawn core measures 366.5 x 278.9 um (102,206 um2), and its extraction
-holds 6,068 fF of wiring capacitance, 4.6 pF of it between the plates of
-Cret (`signoff run signoff/lna_core.toml`). The same run passes DRC, LVS,
-core_s21 at the four locked corners (worst 12.89 dB at ss_105C_1v62) and
-its layout fault, and ends in SIGNOFF PASS. `signoff run signoff/lna.toml`
-also ends in SIGNOFF PASS: every row, both goals and both faults pass
-(the circuit fault caught by s21, the model fault by model_s21 at 30.3 to
-32.2 dB), and signoff/pending is empty. With nothing pending, `signoff run
-signoff/lna_core.toml --release` and `signoff run signoff/lna.toml
---release` were run on the same sources and both end in SIGNOFF PASS, with
-the release bars set and no check left out. The datasheet
+In the package K approaches 1 from above at 40 GHz, where the pads and
+bonds make both ports nearly lossless reflections. The package bench's
+ground bonds are 0.2 nH, and with 0.3 nH K falls to 0.82 at ff_n40C_1v98
+(`signoff sim signoff/lna.toml package --corner
+tt_027C_1v80,ff_n40C_1v98,ss_105C_1v62 --samples 0 --at
+lground=0.3n,0.5n`), so each ground pin needs 0.2 nH or less.
+
+The drawn core measures 218.1 x 244.0 um (53,219 um2), and its extraction
+holds 5,531 fF of wiring capacitance (`signoff run
+signoff/lna_core.toml`). The same run passes DRC, LVS, core_s21 at the
+four locked corners (worst 10.36 dB at ss_105C_1v62) and its layout
+fault, and ends in SIGNOFF PASS. In `signoff run signoff/lna.toml` every
+row and both goals pass, and three of the four faults are caught: the
+exchanged core pins by s21, the open cascode bypass by s21 (7.22 dB at
+ss_105C_1v62) and the grounded drain coil by model_s21. The open bypass
+leaves the amplifier stable, so the kick row does not catch it, and that
+fault entry stands in signoff/pending. The run therefore ends in SIGNOFF
+OPEN, which is not a sign-off. The datasheet
 (doc/datasheet.rst) gives every figure with its run, the model's
 parameters at each corner and the typical curves.
 
@@ -136,9 +156,11 @@ The project needs:
 | `make model` | builds the model's testbench in Verilator, runs it, and checks that a missing or bad parameter file stops it |
 | `make sweep` | source-impedance sweep at typical on the schematic, writes doc/source_sweep.csv and doc/plots/source_sweep.png |
 | `make crossings` | every bench at the crossings of process, passives, supply and temperature, writes runs/crossings.md |
-| `make gate-path` | S-parameters with an estimated inductance in the cascode gate's bypass path, writes runs/gate_path.md |
+| `make gate-path` | sparam to 40 GHz at the four locked corners, and kick at tt_027C_1v80 and ff_n40C_1v98, with an estimated loop inductance and M2's gate resistance between vcas and M2's gates, writes runs/gate_path.md |
+| `make gate-resistance` | sparam and noise at the four locked corners with the one-contact gate resistance of M1 and M2 in a copy of the extracted netlist, writes runs/gate_resistance.md |
+| `make coupling` | sparam at tt_027C_1v80 and ff_n40C_1v98 with Lg to Ld coupling k from 0 to 0.05 on the extracted core, writes runs/coupling.md |
 | `make cputime` | CPU time of each bench, writes runs/bench_cpu.md |
-| `make coil-margin` | largest extra capacitance at each coil pin for which S11 and S21 meet their rows, writes runs/coil_margin.md |
+| `make coil-margin` | largest extra capacitance at each coil pin for which S11 and S21 meet their rows, writes runs/coil_margin.md (its record is from the first drawing; the script reads coil values that are now parameters of lna.spice and has not been run on the second) |
 | `make linearity` | compression and IM3 against input power from the model at typical, writes runs/linearity.csv and runs/linearity.md |
 | `make plots` | the datasheet's typical curves in doc/plots/ from its own run (after `make linearity`) |
 
