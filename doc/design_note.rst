@@ -206,6 +206,12 @@ half therefore reaches vcas through two res_high_po units of about
 holds K above 1 from 10 to 40 GHz with twice the estimate
 (runs/gate_path.md).
 
+The drain snubber was kept at 100 ohm and 0.2 pF. With its resistor opened
+in copies of the final run folders (plain ngspice reruns), S21 at typical
+rose by 0.53 dB, but K fell to 1.13 near 8.7 GHz at ff_n40C_1v98 on the
+sparam bench and to 0.97 in the package bench, and band S11 rose to
+-9.8 dB before any retune.
+
 4.4 Grounds
 ~~~~~~~~~~~
 

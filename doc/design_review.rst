@@ -123,6 +123,9 @@ the schematic unless another run is named.
        bench (runs/bench_cpu.md). .ci/run from a clean clone with an empty
        HOME took 9 min 30 s on 8 cores and 2,976 CPU seconds, both
        configurations, faults, the model's testbench and pytest included.
+       These figures are history. The second drawing's benches take
+       5,419 CPU seconds, 2,632 of them in powerup and 893 in kick
+       (runs/bench_cpu.md).
    * - SR1
      - Fast transistors with high resistors at -40 C give the least core
        current (2.2 mA estimated) and IIP3 near -19 dBm.
@@ -361,7 +364,8 @@ another run is named.
        The series resistance damps the loop, which Magic does not
        extract and whose return through the ring may reach 0.1 nH
        (failure note "Cascode gate loop under 0.1 nH"). The snubber is kept at
-       100 ohm and 0.2 pF.
+       100 ohm and 0.2 pF: opened, it gave back 0.53 dB of S21 at typical
+       but left K at 0.97 in the package at ff_n40C_1v98.
      - k_factor_40g and delta_40g at five corners: K 4.94 or more
        (ff_n40C_1v98), abs(Delta) 0.9984 or less. kick at five corners: 1.2e-4
        or less. make gate-path to 0.2 nH: K from 10 to 40 GHz 3.55 or more at
