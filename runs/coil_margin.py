@@ -13,13 +13,12 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT       = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from runs.rerun import CONFIG, RunError, rerun, signoff_runs  # noqa: E402
+from runs.rerun import CONFIG, RunError, rerun, rerun_all, signoff_runs  # noqa: E402
 
 RECORD     = ROOT / "runs" / "coil_margin.md"
 OUT        = ROOT / "build" / "coil_margin"
@@ -229,15 +228,7 @@ def simulate(folder, pin, femtofarads):
 
 
 def simulate_all(folders, jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(simulate, folders[corner], pin, value): (corner, pin, value)
-                   for corner, pin, value in jobs}
-        try:
-            return {futures[future]: future.result() for future in as_completed(futures)}
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    return rerun_all({job: (folders[job[0]], job[1], job[2]) for job in jobs}, simulate, WORKERS)
 
 
 def children_cpu():

@@ -8,8 +8,7 @@ from pathlib import Path
 ROOT       = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from runs.rerun import (CONFIG, RunError, core_netlist, locked_corners, run_options, signoff_sim,  # noqa: E402
-                        signoff_values)
+from runs.rerun import (RunError, chosen_corners, core_netlist, run_options, signoff_sim, signoff_values)  # noqa: E402
 
 RECORD     = ROOT / "runs" / "coupling.md"
 OUT        = ROOT / "build" / "runs_work" / "coupling"
@@ -55,12 +54,9 @@ def record(arguments, command, corners, netlist, values):
 
 def main():
     options, corners, arguments = run_options("Runs sparam over the coupling between Lg and Ld.")
-    corners = corners or CORNERS
 
     try:
-        unknown = [corner for corner in corners if corner not in locked_corners()]
-        if unknown:
-            raise RunError(f"{', '.join(unknown)} is not a locked corner of {CONFIG}")
+        corners = list(chosen_corners(corners or CORNERS))
         command = signoff_sim(["sparam"], corners, OUT, at={PARAMETER: COUPLINGS}, schematic=options.schematic)
         values = signoff_values(OUT)
         netlist = core_netlist(OUT)

@@ -8,10 +8,10 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from runs.rerun import (run_options, BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_LENGTH, BYPASS_RETURN, BYPASS_WIDTH,  # noqa: E402
-                        CONFIG, FINGERS, M2, RunError, bypass_fingers, core_netlist, gate_resistance,
-                        gates_net, locked_corners, rerun_all, rerun_bench, resistance_level, run_folders,
-                        signoff_sim, signoff_values, with_gate_series)
+from runs.rerun import (BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_LENGTH, BYPASS_RETURN, BYPASS_WIDTH,  # noqa: E402
+                        FINGERS, M2, RunError, bypass_fingers, chosen_corners, core_netlist,
+                        gate_resistance, gates_net, rerun_all, rerun_bench, resistance_level, run_folders,
+                        run_options, signoff_sim, signoff_values, with_gate_series)
 
 # The bypass's return runs through the ends of M2's ring, up to about 95 um
 # of path at 1 nH/mm.
@@ -154,12 +154,9 @@ def main():
                                               ("--no-kick", "leave out the kick bench"))
 
     try:
-        locked = locked_corners()
-        corners = corners or list(locked)
-        unknown = [corner for corner in corners if corner not in locked]
-        if unknown:
-            raise RunError(f"{', '.join(unknown)} is not a locked corner of {CONFIG}")
-        resistances = {corner: gate_resistance(resistance_level(locked[corner])) for corner in corners}
+        chosen = chosen_corners(corners)
+        corners = list(chosen)
+        resistances = {corner: gate_resistance(resistance_level(chosen[corner])) for corner in corners}
 
         command = signoff_sim(["sparam"], corners, OUT / "sparam", schematic=options.schematic)
         signed = signoff_values(OUT / "sparam")

@@ -8,14 +8,13 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from runs.rerun import (run_options, BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_RETURN, CONFIG, FINGER_WIDTH, FINGERS,  # noqa: E402
-                        GATE_LENGTH, M1, M2, POLY_CONTACT, POLY_SHEET, RunError, bypass_fingers, core_netlist,
-                        gate_resistance, locked_corners, rerun_all, rerun_bench, resistance_level, run_folders,
-                        signoff_sim, signoff_values, with_gate_series)
+from runs.rerun import (BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_RETURN, FINGERS, FINGER_WIDTH, GATE_LENGTH,  # noqa: E402
+                        M1, M2, POLY_CONTACT, POLY_SHEET, RunError, bypass_fingers, chosen_corners,
+                        core_netlist, gate_resistance, rerun_all, rerun_bench, resistance_level,
+                        run_folders, run_options, signoff_sim, signoff_values, with_gate_series)
 
 RECORD  = ROOT / "runs" / "gate_resistance.md"
 OUT     = ROOT / "build" / "runs_work" / "gate_resistance"
-CORNERS = ["tt_027C_1v80", "ss_105C_1v62", "ss_n40C_1v62", "ff_n40C_1v98"]
 BENCHES = ["sparam", "noise"]
 
 # figure, bench, label, unit
@@ -99,14 +98,11 @@ def record(arguments, command, corners, levels, netlist, placed, signed, reruns)
 
 def main():
     options, corners, arguments = run_options("Reruns sparam and noise with the gate resistance estimate.")
-    corners = corners or CORNERS
 
     try:
-        locked = locked_corners()
-        unknown = [corner for corner in corners if corner not in locked]
-        if unknown:
-            raise RunError(f"{', '.join(unknown)} is not a locked corner of {CONFIG}")
-        levels = {corner: resistance_level(locked[corner]) for corner in corners}
+        chosen = chosen_corners(corners)
+        corners = list(chosen)
+        levels = {corner: resistance_level(chosen[corner]) for corner in corners}
 
         command = signoff_sim(BENCHES, corners, OUT / "base", schematic=options.schematic)
         signed = signoff_values(OUT / "base")

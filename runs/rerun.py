@@ -61,6 +61,16 @@ def locked_corners():
     return corners
 
 
+def chosen_corners(names=None):
+    # the locked corners by name, all of them unless some are named
+    locked = locked_corners()
+    names = names or list(locked)
+    unknown = [name for name in names if name not in locked]
+    if unknown:
+        raise RunError(f"{', '.join(unknown)} is not a locked corner of {CONFIG}")
+    return {name: locked[name] for name in names}
+
+
 def bench_names():
     config, limits = configuration()
     return [bench["name"] for bench in limits.get("bench", []) + config.get("bench", [])]
@@ -158,24 +168,14 @@ def run_folders(out, bench, corners):
     return folders
 
 
-def signoff_runs(bench, corners, out, outputs, jobs=None):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0"]
-    if jobs:
-        command += ["-j", str(jobs)]
-    command += ["--out", str(out.relative_to(ROOT))]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-
-    # signoff sim also judges rows at corners that the configuration leaves out,
-    # so its exit status is not used and each corner's own line is read instead
-    folders = {}
-    for corner in corners:
-        folder = out / "spec" / bench / corner
-        ran = re.search(rf"^{bench} {corner}: \w+=", run.stdout, re.M)
-        if not ran or not all((folder / name).is_file() for name in outputs):
-            raise RunError(f"signoff sim gave no {bench} run at {corner}\n"
-                           f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        folders[corner] = folder
-    return folders, " ".join(command)
+def signoff_runs(bench, corners, out, outputs, jobs=JOBS):
+    command = signoff_sim([bench], corners, out, jobs=jobs)
+    folders = run_folders(out, bench, corners)
+    for corner, folder in folders.items():
+        missing = [name for name in outputs if not (folder / name).is_file()]
+        if missing:
+            raise RunError(f"signoff sim left no {', '.join(missing)} for {bench} at {corner} in {folder}")
+    return folders, command
 
 
 # ----------------------------------------------------------------------------
@@ -260,9 +260,9 @@ def rerun_bench(folder, target, edits, bench):
     return post_figures(run_copy(folder, target, edits, post_command(bench)), target)
 
 
-def rerun_all(jobs, simulate):
-    # jobs maps a key to the arguments of simulate, run JOBS at a time
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+def rerun_all(jobs, simulate, workers=JOBS):
+    # jobs maps a key to the arguments of simulate, run workers at a time
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(simulate, *arguments): key for key, arguments in jobs.items()}
         try:
             return {futures[future]: future.result() for future in as_completed(futures)}
