@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeasure import modelparams, sfdr
+from rfmeasure import modelparams, ngspice, sfdr
 from rfmeasure.common import MeasureError, db20, print_figures
 from rfmeasure.wrdata import column, read_table
 
@@ -53,22 +53,7 @@ def write_deck(folder, name, header, netlist):
 
 def spice(folder, name, header, netlist, outputs):
     deck = write_deck(folder, name, header, netlist)
-    log = folder / f"{name}.log"
-    settings = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(log, "w") as stream:
-        try:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                 stderr=subprocess.STDOUT, env=settings, timeout=SPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name}: ngspice ran past {SPICE_TIMEOUT} s") from None
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.I)]
-    if run.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice failed (exit {run.returncode}) {'; '.join(errors[:3])}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise MeasureError(f"{name}: ngspice wrote no {output}")
-    return text
+    return ngspice.run(folder, deck, outputs, SPICE_TIMEOUT)
 
 
 def complex_column(table, real, imaginary):
