@@ -9,9 +9,9 @@ ROOT    = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from runs.rerun import (BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_RETURN, FINGERS, FINGER_WIDTH, GATE_LENGTH,  # noqa: E402
-                        M1, M2, POLY_CONTACT, POLY_SHEET, RunError, bypass_fingers, chosen_corners,
-                        core_netlist, gate_resistance, rerun_all, rerun_bench, resistance_level,
-                        run_folders, run_options, signoff_sim, signoff_values, with_gate_series)
+                        M1, M2, RunError, bypass_fingers, chosen_corners, core_netlist, gate_resistance,
+                        rerun_all, rerun_bench, resistance_level, run_folders, run_options, signoff_sim,
+                        signoff_values, with_gate_series)
 
 RECORD  = ROOT / "runs" / "gate_resistance.md"
 OUT     = ROOT / "build" / "runs_work" / "gate_resistance"
@@ -25,16 +25,72 @@ FIGURES = [("nf_db",         "noise",  "NF at 2.44 GHz",          "dB"),
            ("k_min_40g",     "sparam", "K, 10 to 40 GHz",         "")]
 
 
-def with_gates(cells, resistance):
-    cells, m1_place = with_gate_series(cells, M1, resistance)
-    cells, m2_place = with_gate_series(cells, M2, resistance)
+# ----------------------------------------------------------------------------
+# Estimate from the drawing
+# ----------------------------------------------------------------------------
+# Geometry of the kit generator's 1.5/0.15 um, 16-finger island and of the
+# gate wiring that layout/lna_core.tcl adds, measured on one main island of
+# each row in build/layout/lna_core.gds. Measure again after a redraw.
+# Each finger has one poly contact, at one end, and the ends alternate, so
+# each of an island's two metal 1 gate bars takes 8 fingers.
+
+ISLANDS      = 20
+BAR_FINGERS  = 8
+NECK_LENGTH  = 0.11     # um, poly from the diffusion edge to the contact head
+NECK_WIDTH   = 0.15     # um
+HEAD_LENGTH  = 0.08     # um, head poly from the neck to the licon's edge
+HEAD_WIDTH   = 0.33     # um
+VIA1_CUTS    = 23       # a gate bar, metal 1 to metal 2
+VIA2_CUTS    = 2        # a gate bar to the metal 3 tracks over gates 6 and 14
+VIA3_CUTS    = 4        # an M1 island's tracks to the metal 4 rfg bus
+
+# Magic tech file, extraction style ngspice() and its high-end corner, in
+# ohm/sq for poly and ohm a cut for the contacts and vias
+POLY_SHEET   = {"typical": 48.2, "high": 55.8}
+CUT          = {"typical": {"licon": 152.0, "mcon": 9.3,  "via1": 4.5,  "via2": 3.41, "via3": 3.41},
+                "high":    {"licon": 252.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0,  "via3": 8.0}}
+
+assert ISLANDS * 2 * BAR_FINGERS == FINGERS
+
+
+def finger_terms(level):
+    sheet, cut = POLY_SHEET[level], CUT[level]
+    return {"channel": sheet * FINGER_WIDTH / (3 * GATE_LENGTH),
+            "neck":    sheet * NECK_LENGTH / NECK_WIDTH,
+            "head":    sheet * HEAD_LENGTH / HEAD_WIDTH,
+            "licon":   cut["licon"],
+            "mcon":    cut["mcon"]}
+
+
+def bar_resistance(level):
+    return sum(finger_terms(level).values()) / BAR_FINGERS + CUT[level]["via1"] / VIA1_CUTS
+
+
+def drawn_gate_resistance(device, level):
+    # M1's bars both reach the metal 3 tracks and go down to the rfg bus on
+    # metal 4. M2's upper bar is part of the vcas plate, and its lower bar
+    # reaches the plate through the tracks, two via 2 steps.
+    bar, via2 = bar_resistance(level), CUT[level]["via2"] / VIA2_CUTS
+    if device == M1:
+        island = (bar + via2) / 2 + CUT[level]["via3"] / VIA3_CUTS
+    elif device == M2:
+        lower = bar + 2 * via2
+        island = bar * lower / (bar + lower)
+    else:
+        raise ValueError(f"no drawn gate path for {device.name}")
+    return island / ISLANDS
+
+
+def with_gates(cells, resistances):
+    cells, m1_place = with_gate_series(cells, M1, resistances[M1.name])
+    cells, m2_place = with_gate_series(cells, M2, resistances[M2.name])
     bypass_fingers(cells)
     return cells, m1_place, m2_place
 
 
-def simulate(folder, case, resistance, bench):
+def simulate(folder, case, resistances, bench):
     target = OUT / "runs" / f"{bench}_{folder.name}_{case}"
-    edits = {"cells.spice": lambda cells: with_gates(cells, resistance)[0]} if resistance else {}
+    edits = {"cells.spice": lambda cells: with_gates(cells, resistances)[0]} if resistances else {}
     return rerun_bench(folder, target, edits, bench)
 
 
@@ -56,16 +112,48 @@ def record(arguments, command, corners, levels, netlist, placed, signed, reruns)
         "then measured by the bench's own post. The unedited copy is run the same way, so the change "
         "in each figure comes from the resistance alone.", "",
         "## 1. Estimate", "",
-        f"Each of the {FINGERS} fingers of M1 and of M2 is {FINGER_WIDTH:g} um wide at L = "
-        f"{GATE_LENGTH:g} um and has one poly contact, at one end, so "
-        "R_g = (R_poly W_f / (3 L) + R_contact) / n_f. Corners with high-resistance poly take the high "
-        "values, and the others the typical ones, because no low values are given.", "",
-        "The estimate takes these values.", "",
-        "| Values | R_poly (ohm/sq) | R_contact (ohm) | R_g (ohm) | Corners |",
-        "|---|---|---|---|---|"]
+        f"M1 and M2 are each {ISLANDS} islands of the kit generator's {FINGER_WIDTH:g}/{GATE_LENGTH:g} um, "
+        f"{FINGERS // ISLANDS}-finger device. Each finger has one poly contact, at one end, and the ends "
+        f"alternate, so each of an island's two metal 1 gate bars takes {BAR_FINGERS} fingers. A finger's "
+        "gate current crosses the channel (R_poly W_f / (3 L), contacted at one end), the poly neck from the "
+        "diffusion edge to the contact head, the head poly up to the licon, the licon and the mcon onto the "
+        f"bar. Each bar joins its metal 2 bar through {VIA1_CUTS} via 1 cuts and the metal 3 tracks over "
+        f"gates 6 and 14 through {VIA2_CUTS} via 2 cuts. M1's tracks go down to the rfg bus on metal 4 through "
+        f"{VIA3_CUTS} via 3 cuts an island. M2's upper bar is part of the vcas plate, which its lower bar "
+        "reaches through the tracks, so two via 2 steps. The metal runs are left out (about 0.1 ohm a bar "
+        "against about 46 ohm).", "",
+        "The geometry was measured on one main island of each row in build/layout/lna_core.gds (`make "
+        "layout`) and is typed into the script, so it must be measured again when the islands or their "
+        "gate wiring are redrawn. The sheet and cut values are "
+        "those of the kit's Magic tech file, extraction style ngspice() for typical and its high-end corner "
+        "for high. Corners with high-resistance poly take the high values, and the others the typical "
+        "ones, because no low values are given.", "",
+        "The terms of one finger and of one bar are listed below.", "",
+        "| Term | Geometry | Typical (ohm) | High (ohm) |", "|---|---|---|---|"]
+    geometry = {"channel": f"{FINGER_WIDTH:g} x {GATE_LENGTH:g} um, contacted at one end",
+                "neck":    f"{NECK_LENGTH:g} um long, {NECK_WIDTH:g} um wide",
+                "head":    f"{HEAD_LENGTH:g} um long, {HEAD_WIDTH:g} um wide",
+                "licon":   "one 0.17 um cut",
+                "mcon":    "one 0.17 um cut"}
+    typical, high = finger_terms("typical"), finger_terms("high")
+    for term, text in geometry.items():
+        lines.append(f"| {term} | {text} | {typical[term]:.2f} | {high[term]:.2f} |")
+    lines += [
+        f"| finger | sum of the above | {sum(typical.values()):.2f} | {sum(high.values()):.2f} |",
+        f"| via 1 | {VIA1_CUTS} cuts a bar | {CUT['typical']['via1'] / VIA1_CUTS:.3f} | "
+        f"{CUT['high']['via1'] / VIA1_CUTS:.3f} |",
+        f"| bar | {BAR_FINGERS} fingers and its via 1 | {bar_resistance('typical'):.2f} | "
+        f"{bar_resistance('high'):.2f} |",
+        f"| via 2 | {VIA2_CUTS} cuts a bar | {CUT['typical']['via2'] / VIA2_CUTS:.3f} | "
+        f"{CUT['high']['via2'] / VIA2_CUTS:.3f} |",
+        f"| via 3 | {VIA3_CUTS} cuts an M1 island | {CUT['typical']['via3'] / VIA3_CUTS:.3f} | "
+        f"{CUT['high']['via3'] / VIA3_CUTS:.3f} |",
+        "", "The estimate inserted at each corner is given below. The earlier estimate, "
+        "(R_poly W_f / (3 L) + R_contact) / n_f, left out the neck, the head, the mcon and the vias.", "",
+        "| Values | R_g M1 (ohm) | R_g M2 (ohm) | Earlier estimate (ohm) | Corners |", "|---|---|---|---|---|"]
     for level in ("typical", "high"):
         where = ", ".join(corner for corner in corners if levels[corner] == level) or "none run"
-        lines.append(f"| {level} | {POLY_SHEET[level]:g} | {POLY_CONTACT[level]:g} | "
+        lines.append(f"| {level} | {drawn_gate_resistance(M1, level):.3f} | {drawn_gate_resistance(M2, level):.3f} | "
                      f"{gate_resistance(level):.3f} | {where} |")
     lines += [
         "", "## 2. Insertion", "",
@@ -109,12 +197,13 @@ def main():
         netlist = core_netlist(OUT / "base")
         folders = {bench: run_folders(OUT / "base", bench, corners) for bench in BENCHES}
 
-        _, *placed = with_gates((folders["sparam"][corners[0]] / "cells.spice").read_text(), 1.0)
+        _, *placed = with_gates((folders["sparam"][corners[0]] / "cells.spice").read_text(),
+                                {M1.name: 1.0, M2.name: 1.0})
         jobs = {}
         for corner in corners:
-            resistance = gate_resistance(levels[corner])
+            resistances = {device.name: drawn_gate_resistance(device, levels[corner]) for device in (M1, M2)}
             for bench in BENCHES:
-                for case, value in (("plain", 0.0), ("gate", resistance)):
+                for case, value in (("plain", None), ("gate", resistances)):
                     jobs[(corner, bench, case)] = (folders[bench][corner], case, value, bench)
         reruns = rerun_all(jobs, simulate)
         text = record(arguments, command, corners, levels, netlist, placed, signed, reruns)

@@ -5,7 +5,7 @@
 import pytest
 
 from runs import coupling, gate_path, gate_resistance
-from runs.rerun import RunError
+from runs.rerun import M1, M2, RunError
 
 TYPICAL = "tt_027C_1v80"
 HOT     = "ss_105C_1v62"
@@ -82,8 +82,10 @@ def test_gate_resistance_record_states_the_estimate_and_the_change():
     levels, signed, reruns = gate_resistance_inputs()
     placed = ["320 device lines in lna_core", "320 device lines in lna_core"]
     text = gate_resistance.record("", "signoff sim", [TYPICAL, HOT], levels, "extracted", placed, signed, reruns)
-    assert table_row(text, "typical") == ["48.2", "152", "0.977", TYPICAL]
-    assert table_row(text, "high") == ["55.8", "252", "1.369", HOT]
+    assert table_row(text, "typical") == ["1.243", "1.199", "0.977", TYPICAL]
+    assert table_row(text, "high") == ["1.827", "1.721", "1.369", HOT]
+    assert table_row(text, "neck") == ["0.11 um long, 0.15 um wide", "35.35", "40.92"]
+    assert table_row(text, "finger") == ["sum of the above", "369.00", "515.45"]
     assert table_row(text, HOT, "NF at 2.44 GHz") == ["dB", "2.500", "2.500", "2.620", "+0.120"]
     assert table_row(text, TYPICAL, "S21 at 2.44 GHz") == ["dB", "13.000", "13.000", "12.900", "-0.100"]
     assert "rgate_m1 from rfg to a net m1_gates" in text and "(320 device lines in lna_core)" in text
@@ -99,6 +101,17 @@ def test_gate_resistance_missing_figure_fails():
     del signed[(TYPICAL, ())]["noise.nf_db"]
     with pytest.raises(RunError, match="noise.nf_db at tt_027C_1v80"):
         gate_resistance.record("", "signoff sim", [TYPICAL, HOT], levels, "extracted", ["", ""], signed, reruns)
+
+
+def test_drawn_gate_resistance_by_hand():
+    # finger 48.2 (1.5 / 0.45 + 0.11 / 0.15 + 0.08 / 0.33) + 152 + 9.3 = 369.00,
+    # bar 369.00 / 8 + 4.5 / 23 = 46.320, M1 ((46.320 + 3.41 / 2) / 2 + 3.41 / 4) / 20
+    # and M2 (46.320 parallel with 46.320 + 3.41) / 20
+    assert gate_resistance.bar_resistance("typical") == pytest.approx(46.3204, abs=1e-4)
+    assert gate_resistance.drawn_gate_resistance(M1, "typical") == pytest.approx(1.24326, abs=1e-5)
+    assert gate_resistance.drawn_gate_resistance(M2, "typical") == pytest.approx(1.19912, abs=1e-5)
+    assert gate_resistance.drawn_gate_resistance(M1, "high") == pytest.approx(1.82708, abs=1e-5)
+    assert gate_resistance.drawn_gate_resistance(M2, "high") == pytest.approx(1.72129, abs=1e-5)
 
 
 # ----------------------------------------------------------------------------

@@ -6,14 +6,31 @@ The kit's nfet_01v8 model has no gate resistance, so an estimate is placed in a 
 
 ## 1. Estimate
 
-Each of the 320 fingers of M1 and of M2 is 1.5 um wide at L = 0.15 um and has one poly contact, at one end, so R_g = (R_poly W_f / (3 L) + R_contact) / n_f. Corners with high-resistance poly take the high values, and the others the typical ones, because no low values are given.
+M1 and M2 are each 20 islands of the kit generator's 1.5/0.15 um, 16-finger device. Each finger has one poly contact, at one end, and the ends alternate, so each of an island's two metal 1 gate bars takes 8 fingers. A finger's gate current crosses the channel (R_poly W_f / (3 L), contacted at one end), the poly neck from the diffusion edge to the contact head, the head poly up to the licon, the licon and the mcon onto the bar. Each bar joins its metal 2 bar through 23 via 1 cuts and the metal 3 tracks over gates 6 and 14 through 2 via 2 cuts. M1's tracks go down to the rfg bus on metal 4 through 4 via 3 cuts an island. M2's upper bar is part of the vcas plate, which its lower bar reaches through the tracks, so two via 2 steps. The metal runs are left out (about 0.1 ohm a bar against about 46 ohm).
 
-The estimate takes these values.
+The geometry was measured on one main island of each row in build/layout/lna_core.gds (`make layout`) and is typed into the script, so it must be measured again when the islands or their gate wiring are redrawn. The sheet and cut values are those of the kit's Magic tech file, extraction style ngspice() for typical and its high-end corner for high. Corners with high-resistance poly take the high values, and the others the typical ones, because no low values are given.
 
-| Values | R_poly (ohm/sq) | R_contact (ohm) | R_g (ohm) | Corners |
+The terms of one finger and of one bar are listed below.
+
+| Term | Geometry | Typical (ohm) | High (ohm) |
+|---|---|---|---|
+| channel | 1.5 x 0.15 um, contacted at one end | 160.67 | 186.00 |
+| neck | 0.11 um long, 0.15 um wide | 35.35 | 40.92 |
+| head | 0.08 um long, 0.33 um wide | 11.68 | 13.53 |
+| licon | one 0.17 um cut | 152.00 | 252.00 |
+| mcon | one 0.17 um cut | 9.30 | 23.00 |
+| finger | sum of the above | 369.00 | 515.45 |
+| via 1 | 23 cuts a bar | 0.196 | 0.652 |
+| bar | 8 fingers and its via 1 | 46.32 | 65.08 |
+| via 2 | 2 cuts a bar | 1.705 | 4.000 |
+| via 3 | 4 cuts an M1 island | 0.853 | 2.000 |
+
+The estimate inserted at each corner is given below. The earlier estimate, (R_poly W_f / (3 L) + R_contact) / n_f, left out the neck, the head, the mcon and the vias.
+
+| Values | R_g M1 (ohm) | R_g M2 (ohm) | Earlier estimate (ohm) | Corners |
 |---|---|---|---|---|
-| typical | 48.2 | 152 | 0.977 | tt_027C_1v80, ff_n40C_1v98 |
-| high | 55.8 | 252 | 1.369 | ss_105C_1v62, ss_n40C_1v62 |
+| typical | 1.243 | 1.199 | 0.977 | tt_027C_1v80, ff_n40C_1v98 |
+| high | 1.827 | 1.721 | 1.369 | ss_105C_1v62, ss_n40C_1v62 |
 
 ## 2. Insertion
 
@@ -25,23 +42,23 @@ The table gives each figure from signoff sim, from the unedited copy and with R_
 
 | Corner | Figure | Unit | signoff sim | Copy | With R_g | Change |
 |---|---|---|---|---|---|---|
-| tt_027C_1v80 | NF at 2.44 GHz | dB | 2.407 | 2.407 | 2.450 | +0.044 |
-| tt_027C_1v80 | S21 at 2.44 GHz | dB | 12.047 | 12.047 | 12.006 | -0.041 |
-| tt_027C_1v80 | S11 over the band | dB | -10.357 | -10.357 | -10.505 | -0.148 |
-| tt_027C_1v80 | K, 0.1 to 10 GHz |  | 4.073 | 4.073 | 4.065 | -0.008 |
-| tt_027C_1v80 | K, 10 to 40 GHz |  | 6.859 | 6.859 | 6.865 | +0.006 |
-| ss_105C_1v62 | NF at 2.44 GHz | dB | 3.371 | 3.371 | 3.441 | +0.070 |
-| ss_105C_1v62 | S21 at 2.44 GHz | dB | 10.356 | 10.356 | 10.294 | -0.062 |
-| ss_105C_1v62 | S11 over the band | dB | -10.188 | -10.188 | -10.409 | -0.221 |
-| ss_105C_1v62 | K, 0.1 to 10 GHz |  | 5.061 | 5.061 | 5.062 | +0.001 |
-| ss_105C_1v62 | K, 10 to 40 GHz |  | 9.743 | 9.743 | 9.847 | +0.104 |
-| ss_n40C_1v62 | NF at 2.44 GHz | dB | 2.200 | 2.200 | 2.254 | +0.054 |
-| ss_n40C_1v62 | S21 at 2.44 GHz | dB | 10.508 | 10.508 | 10.444 | -0.063 |
-| ss_n40C_1v62 | S11 over the band | dB | -10.135 | -10.135 | -10.355 | -0.220 |
-| ss_n40C_1v62 | K, 0.1 to 10 GHz |  | 5.103 | 5.103 | 5.1 | -0.003 |
-| ss_n40C_1v62 | K, 10 to 40 GHz |  | 9.281 | 9.281 | 9.369 | +0.088 |
-| ff_n40C_1v98 | NF at 2.44 GHz | dB | 1.670 | 1.670 | 1.707 | +0.037 |
-| ff_n40C_1v98 | S21 at 2.44 GHz | dB | 13.145 | 13.145 | 13.108 | -0.037 |
-| ff_n40C_1v98 | S11 over the band | dB | -10.362 | -10.362 | -10.501 | -0.139 |
-| ff_n40C_1v98 | K, 0.1 to 10 GHz |  | 3.233 | 3.233 | 3.222 | -0.012 |
-| ff_n40C_1v98 | K, 10 to 40 GHz |  | 4.943 | 4.943 | 4.915 | -0.028 |
+| tt_027C_1v80 | NF at 2.44 GHz | dB | 2.407 | 2.407 | 2.462 | +0.055 |
+| tt_027C_1v80 | S21 at 2.44 GHz | dB | 12.047 | 12.047 | 11.995 | -0.052 |
+| tt_027C_1v80 | S11 over the band | dB | -10.357 | -10.357 | -10.547 | -0.191 |
+| tt_027C_1v80 | K, 0.1 to 10 GHz |  | 4.073 | 4.073 | 4.065 | -0.007 |
+| tt_027C_1v80 | K, 10 to 40 GHz |  | 6.859 | 6.859 | 6.871 | +0.011 |
+| ss_105C_1v62 | NF at 2.44 GHz | dB | 3.371 | 3.371 | 3.463 | +0.092 |
+| ss_105C_1v62 | S21 at 2.44 GHz | dB | 10.356 | 10.356 | 10.273 | -0.083 |
+| ss_105C_1v62 | S11 over the band | dB | -10.188 | -10.188 | -10.487 | -0.299 |
+| ss_105C_1v62 | K, 0.1 to 10 GHz |  | 5.061 | 5.061 | 5.069 | +0.008 |
+| ss_105C_1v62 | K, 10 to 40 GHz |  | 9.743 | 9.743 | 9.889 | +0.147 |
+| ss_n40C_1v62 | NF at 2.44 GHz | dB | 2.200 | 2.200 | 2.272 | +0.071 |
+| ss_n40C_1v62 | S21 at 2.44 GHz | dB | 10.508 | 10.508 | 10.423 | -0.084 |
+| ss_n40C_1v62 | S11 over the band | dB | -10.135 | -10.135 | -10.432 | -0.297 |
+| ss_n40C_1v62 | K, 0.1 to 10 GHz |  | 5.103 | 5.103 | 5.106 | +0.003 |
+| ss_n40C_1v62 | K, 10 to 40 GHz |  | 9.281 | 9.281 | 9.406 | +0.125 |
+| ff_n40C_1v98 | NF at 2.44 GHz | dB | 1.670 | 1.670 | 1.717 | +0.047 |
+| ff_n40C_1v98 | S21 at 2.44 GHz | dB | 13.145 | 13.145 | 13.097 | -0.048 |
+| ff_n40C_1v98 | S11 over the band | dB | -10.362 | -10.362 | -10.541 | -0.179 |
+| ff_n40C_1v98 | K, 0.1 to 10 GHz |  | 3.233 | 3.233 | 3.221 | -0.012 |
+| ff_n40C_1v98 | K, 10 to 40 GHz |  | 4.943 | 4.943 | 4.912 | -0.031 |
