@@ -125,7 +125,7 @@ S21 drift, 1.62 to 1.98 V, -40 to      <= 1.5                 0.32              
 105 C (dB)
 S21 over 20 mismatch samples, sigma    <= 0.5                 0.19                tt_027C_1v80      extracted
 (dB)
-Drift plus 3 sigma (dB)                <= 1.5                 0.90                                extracted
+Drift plus 3 sigma (dB)                <= 1.5                 0.90                                  extracted
 NF at 2.44 GHz (dB)                    <= 5.0       1.67      2.41      3.37      ss_105C_1v62      extracted
 S11, 2.400 to 2.484 GHz (dB)           <= -8        -10.60    -10.36    -10.14    ss_n40C_1v62      extracted
 IIP3, two -30 dBm tones at 2.44 and    >= -10       -4.52     +0.77     +0.77     ss_n40C_1v62_low  extracted
@@ -142,16 +142,35 @@ SFDR in 20 MHz, stretch (dB)           >= 60                  66.18             
 S11 over the band, stretch (dB)        <= -10       -10.60    -10.36    -10.14    ss_n40C_1v62      extracted
 =====================================  ===========  ========  ========  ========  ================  =========
 
-The specification asks for IIP3 on schematic transistors. The extracted
-figure above is the higher of the two at typical, and the schematic reads
--0.04 dBm typical and -4.99 dBm worst at ss_n40C_1v62_low (``signoff sim
-signoff/lna.toml twotone --schematic --samples 0``). abs(Delta) is highest
-at 0.1 GHz, where both ports are nearly reflective.
+The specification asks for IIP3 on schematic transistors. The iip3 row
+above runs on the extracted core, and the iip3_schematic row of section 4.3
+runs the same bench and measurement on the schematic core at every corner.
+The schematic is the lower of the two at every corner, and
+both are worst at ss_n40C_1v62_low. abs(Delta) is highest at 0.1 GHz, where
+both ports are nearly reflective.
+
+The two are compared below (``signoff sim signoff/lna.toml twotone`` and
+``signoff sim signoff/lna.toml twotone_schematic``, each with ``--corner
+tt_027C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98,ss_n40C_1v62_low
+--samples 0 -j 2``).
+
+================  ================  =================  ===========  ============
+Corner            IIP3, extracted   IIP3, schematic    Core (mA),   Core (mA),
+                  (dBm)             (dBm)              extracted    schematic
+================  ================  =================  ===========  ============
+tt_027C_1v80      +0.77             -0.04              4.90         4.92
+ss_105C_1v62      -2.16             -3.30              4.80         4.84
+ss_n40C_1v62      -2.65             -3.41              3.55         3.61
+ff_n40C_1v98      +0.76             +0.45              5.15         5.14
+ss_n40C_1v62_low  -4.52             -4.99              5.02         5.07
+================  ================  =================  ===========  ============
 
 4.3 Design rows
 ~~~~~~~~~~~~~~~
 
 The sign-off also holds the rows below, whose bounds are the design's own.
+The schematic IIP3 figures are from the ``signoff sim`` runs named in
+section 4.2, not yet from a whole ``signoff run``.
 
 =====================================  ===========  ========  ========  ========  ================
 Parameter                              Bound        Min       Typ       Max       Corner of worst
@@ -168,7 +187,7 @@ Mr2 margin, worst of the same sweep    >= 50        193       225       314     
 (mV)
 S21, bench supply against a stiff      <= 0.3                 0.078               tt_027C_1v80
 rail (dB)
-Power-up gain against S21 (dB)         <= 0.3                 0.0069 dB        tt_027C_1v80
+Power-up gain against S21 (dB)         <= 0.3                 0.0069              tt_027C_1v80
 Rollett K, 10 to 40 GHz, lowest        > 1          4.94      6.86      9.74      ff_n40C_1v98
 abs(Delta), 10 to 40 GHz, highest      < 1          0.9976    0.9981    0.9984    ss_105C_1v62
 Kick, ringing 30 to 40 ns after a      <= 0.1       9.7e-5    1.06e-4   1.21e-4   ss_n40C_1v62_low
@@ -183,6 +202,8 @@ abs(Delta) in the package, 0.1 to      < 1          0.9997    0.9998    0.9998  
 NF in the package (dB)                 <= 5.0       1.75      2.52      3.53      ss_105C_1v62
 Mirror ratio with diffusion stress     <= 3         0.33      0.43      0.43      tt_027C_1v80
 against without (%)
+IIP3 on the schematic core, two        >= -10       -4.99     -0.04     +0.45     ss_n40C_1v62_low
+-30 dBm tones (dBm)
 =====================================  ===========  ========  ========  ========  ================
 
 4.4 Model figures
@@ -271,19 +292,20 @@ at its 2.44 GHz value. Wiring from the core's pins to the coils adds
 capacitance to ground, and the estimates of circuit/lna.spice already hold
 20 fF at rfac and 30 fF at deg and drain. The coils are listed below.
 
-=====  ===========  ========  ===========  ==============
-Pin    Coil         L (nH)    Q at         Series R
-                              2.44 GHz     (ohm)
-=====  ===========  ========  ===========  ==============
-rfac   Lg to rfin   5.2       8            9.97
-deg    Ls to vss_in 0.55      8            1.05
-drain  Ld to vdd    2         8            3.83
-=====  ===========  ========  ===========  ==============
+=====  ============  ========  ===========  ==============
+Pin    Coil          L (nH)    Q at         Series R
+                               2.44 GHz     (ohm)
+=====  ============  ========  ===========  ==============
+rfac   Lg to rfin    5.2       8            9.97
+deg    Ls to vss_in  0.55      8            1.05
+drain  Ld to vdd     2         8            3.83
+=====  ============  ========  ===========  ==============
 
 The core's deg bus adds about 0.04 nH in series with Ls, which lna.spice
 carries as an estimate. Lg and Ld leave the core on different edges.
-Coupling between them lowers S21 and K (at k = 0.05, S21 12.05 to 10.71 dB and K 4.07 to 1.37 at typical, band S11 -8.49 dB at ff_n40C_1v98 (runs/coupling.md)_TEXT, ``make coupling``,
-runs/coupling.md). The extra capacitance that each coil pin takes
+Coupling between them lowers S21 and K. At k = 0.05, S21 falls from 12.05
+to 10.71 dB and K from 4.07 to 1.37 at typical, and band S11 reaches
+-8.49 dB at ff_n40C_1v98 (``make coupling``, runs/coupling.md). The extra capacitance that each coil pin takes
 (runs/coil_margin.md) was measured on the first drawing, with Lg at 6 nH
 and Ls at 0.41 nH, and was not run again on this one.
 

@@ -96,17 +96,40 @@ once the loop runs.
 ~~~~~~~~~~~~~~~~~~~
 
 The kit's nfet_01v8 model has no gate resistance, and the extraction holds
-capacitance only, so the gate resistance is estimated. At L = 0.15 um the
-kit's generator contacts each finger at one end only, on alternate sides.
-With n_f = 320 fingers of W_f = 1.5 um, a poly sheet resistance R_poly
-and a contact resistance R_c,
+capacitance only, so the gate resistance is estimated from the drawing. M1
+and M2 are each 20 islands of the generator's 16-finger, 1.5/0.15 um
+device. At L = 0.15 um the generator contacts each finger at one end only,
+on alternate sides, so each of an island's two metal 1 gate bars takes
+8 fingers. A finger's gate current crosses the channel (R_poly W_f / (3 L)
+for a finger contacted at one end), a poly neck of 0.11 x 0.15 um, the head
+poly up to the licon, one licon and one mcon. Each bar then reaches metal 2
+through 23 via 1 cuts and the metal 3 gate tracks through 2 via 2 cuts, and
+M1's tracks reach the rfg bus through 4 via 3 cuts an island. M2's upper
+bar is part of the vcas plate, which its lower bar reaches through the
+tracks.
 
-R_g = (R_poly W_f / (3 L) + R_c) / n_f,
+The poly sheet and cut resistances are those of the kit's Magic tech file
+(48.2 ohm/sq, 152 ohm a licon and 9.3 ohm an mcon at typical, 55.8 ohm/sq,
+252 ohm and 23 ohm at the high corner). The resulting estimates are listed
+below (``make gate-resistance``, runs/gate_resistance.md).
 
-which gives 0.98 ohm at typical (48.2 ohm/sq, 152 ohm) and 1.37 ohm at
-the high corner (55.8 ohm/sq, 252 ohm), for M1 and for M2. ``make
-gate-resistance`` places it in series with both devices' gates in a copy
-of the extracted netlist (runs/gate_resistance.md).
+=========  ==============  ==============
+Values     R_g, M1 (ohm)   R_g, M2 (ohm)
+=========  ==============  ==============
+typical    1.243           1.199
+high       1.827           1.721
+=========  ==============  ==============
+
+``make gate-resistance`` places both in series with the devices' gates in
+a copy of the extracted netlist. At ss_105C_1v62 they raise NF from 3.371
+to 3.463 dB and lower S21 from 10.356 to 10.273 dB (extracted, with the
+estimate inserted). The licon takes 41 % of a finger's resistance at
+typical and 49 % at the high corner, and the channel 44 % and 36 %.
+
+The earlier estimate of this section, (R_poly W_f / (3 L) + R_c) / n_f,
+left out the neck, the head, the mcon and the vias and gave 0.98 ohm at
+typical and 1.37 ohm at the high corner. ``make gate-path`` still takes
+those values for M2 (runs/gate_path.md).
 
 3. Compromise source match
 --------------------------
@@ -117,7 +140,7 @@ The source impedance is chosen as in J. S. Fairbanks and L. E. Larson,
 10 log10(20 MHz), under unconditional stability. ``make sweep`` presents
 source impedances R + jX from 15 to 200 ohm and -40 to +40 ohm at 2.44 GHz
 to the amplifier, retunes the gate coil at each point (Lg' = Lg - X/omega)
-and measures NF, transducer gain, IIP3, SFDR, K and |Delta| at typical.
+and measures NF, transducer gain, IIP3, SFDR, K and abs(Delta) at typical.
 The figure below is from that run, and doc/source_sweep.csv holds its
 table. The amplifier's own netlist is used at each point, with the gate coil
 changed in a copy. The sweep runs on the schematic of the core, as tuned
@@ -271,8 +294,8 @@ following terms.
 
 At the carrier the small-signal gain is S21 = 2 b Gm Zt. Two tones of
 currents I_1 and I_2 give a product of I_1^2 I_2 / I_ip3^2 at 2 f_1 - f_2,
-so the input intercept is (I_ip3 / |Gm|)^2 / (8 x 50 ohm) of available
-power. The cubic peaks at |i_d| = I_ip3 / sqrt(3), and the model holds its
+so the input intercept is (I_ip3 / abs(Gm))^2 / (8 x 50 ohm) of available
+power. The cubic peaks at abs(i_d) = I_ip3 / sqrt(3), and the model holds its
 output there beyond that point. The noise n has a one-sided density e_n^2
 on the source voltage, so F = 1 + e_n^2 / (4 k T0 Rs). Each band shape P is
 one resonance normalised to 1 at the carrier and is applied by the bilinear

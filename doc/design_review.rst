@@ -390,10 +390,16 @@ another run is named.
      - One poly contact a 4 um finger gave R_g of about 5.3 ohm at typical
        and 6.9 ohm at the high corner, for M1 and for M2.
      - serious
-     - Fingers of 1.5 um, 320 of them a device, so R_g with contacts is
-       0.98 ohm at typical and 1.37 ohm at the high corner.
-     - make gate-resistance: worst NF 3.37 to 3.44 dB and S21 10.36 to 10.29
-       dB at ss_105C_1v62 (runs/gate_resistance.md).
+     - Fingers of 1.5 um, 320 of them a device. Counted along the drawn
+       gate path (channel, poly neck, contact head, licon, mcon and the
+       via 1, 2 and 3 cuts), R_g is 1.24 ohm for M1 and 1.20 ohm for M2
+       at typical, and 1.83 and 1.72 ohm at the high corner. History: the
+       estimate first left out the neck, the head, the mcon and the vias,
+       and gave 0.98 and 1.37 ohm (T7).
+     - make gate-resistance: worst NF 3.371 to 3.463 dB and S21 10.356 to
+       10.273 dB at ss_105C_1v62 with the estimate inserted
+       (runs/gate_resistance.md). History: with 0.98 and 1.37 ohm the same
+       run gave 3.44 dB and 10.29 dB.
    * - L5
      - rfac, deg, drain, tap and vdd left within 107 um of each other on
        the west edge, so Lg and Ld must sit side by side.
@@ -419,3 +425,126 @@ another run is named.
      - supply_return at typical 0.078 dB, and 0.208 dB at
        ss_105C_1v62_low (``signoff sim crossings/crossings.toml sparam
        --corner tt_027C_1v80,ss_105C_1v62_low --samples 0``).
+
+5. Second drawing and the third-pass plan
+-----------------------------------------
+
+The second drawing met every row at five corners. It was then reviewed
+with independent decks on the same extraction, and the plan for its third
+pass was read against the specification. The failing cases below come
+from those decks unless a run is named. The fixes of T1, T2, T6, T8, T9
+and T10 belong to the third drawing, so their last column names the runs
+and rows that will hold them, without figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - S21 at ss_105C_1v62 is 10.36 dB against the 10 dB limit and the
+       11.5 dB budget. With the same coils the schematic core reads
+       1.48 dB (tt) and 2.26 dB (ss_105C_1v62) higher. Removing the
+       extracted capacitance of M1's gate wiring gives back 1.74 and
+       1.82 dB, and most of it is side coupling from the gate bars to each
+       island's guard ring and to the deg and mid straps.
+     - serious
+     - The gate capacitance is split by feature before the redraw, and the
+       drawing is changed where that split shows the capacitance. Current
+       is added only for what the drawing leaves, with typical power at
+       11 mW or less. A row of the project's own, s21_margin, holds S21 at
+       11.5 dB or more at every corner on the extracted core.
+     - make gate-capacitance (the capacitance split by feature, records in
+       runs/), sparam at every corner, row s21_margin.
+   * - T2
+     - The specification bypasses the cascode-gate divider with
+       cap_mim_m3_1. The second drawing moved the whole bypass into
+       nfet_01v8 capacitors beside M2, behind res_high_po dampers of about
+       25 ohm, and vcas keeps only 123 fF of wiring to ground at the
+       divider. No document recorded the departure.
+     - serious
+     - A cap_mim_m3_1 bypass on the divider's own tap, bottom plate on
+       vss_in, joined to vcas through a res_high_po (T8). The damped local
+       bypass beside M2 stays.
+     - k_factor_40g at every corner, make gate-path with the MIM in place,
+       LVS of the drawn core (``signoff run signoff/lna_core.toml``).
+   * - T6
+     - drain and tap sit near the south-east corner, so an Ld on the east
+       edge and an Lg on the south edge meet there. Lg and Ls land 45 um
+       apart on the south edge, and no run covered their coupling. With
+       k = 0.05 between Lg and Ld, K falls from 4.07 to 1.37 at typical and
+       band S11 reaches -8.49 dB at ff_n40C_1v98 (make coupling,
+       runs/coupling.md).
+     - minor
+     - drain and tap move north on the east edge, away from the south edge
+       where Lg and Ls land. The coupling run adds Lg to Ls beside Lg to Ld.
+     - make coupling with Lg to Ld and Lg to Ls.
+   * - T7
+     - The gate resistance from the drawing is larger than the 0.98 and
+       1.37 ohm in the documents. Failure notes gave superseded coil values
+       and a 0.1 pF snubber as current. The README had no set-up command
+       on its first screen. The iip3 row runs on the extracted core, where
+       the specification names schematic transistors, and the schematic's
+       worst figure sat only in a side run.
+     - minor
+     - The gate resistance is estimated from the drawn gate path (L4) in
+       make gate-resistance, the design note and this record. Superseded
+       figures in the failure notes are marked as history. The README
+       starts with the two set-up commands. A command bench,
+       twotone_schematic, runs the twotone deck and post on the schematic
+       core, and the row iip3_schematic holds it at -10 dBm or more at
+       every corner beside the extracted iip3 row.
+     - iip3_schematic at five corners: worst -4.99 dBm at
+       ss_n40C_1v62_low, against -4.52 dBm extracted (``signoff sim
+       signoff/lna.toml twotone_schematic`` and ``twotone``, each at the
+       five corners with ``--samples 0 -j 2``). make gate-resistance
+       (runs/gate_resistance.md). The documents were read.
+   * - T8
+     - A few pF of cap_mim_m3_1 joined directly to vcas is about
+       -j2.7 ohm at 20 GHz beside the 25 ohm dampers, so M2's gates would
+       see about 0.3 - j2.6 ohm. That is the case that oscillates: with the
+       dampers shorted and 0.1 nH in the loop the amplifier oscillates
+       near 20 GHz (K -8.8 at tt). The extraction holds capacitance only
+       and shows the MIM as an ideal ground, so k_factor_40g would pass.
+     - serious
+     - The MIM sits on the divider's own tap and reaches vcas through a
+       res_high_po of 1 kohm or more, which adds about 6 ns to vcas's
+       settling and carries no DC. The 5 GHz variant takes the same
+       arrangement.
+     - make gate-path at 0.1 and 0.2 nH with the MIM in place,
+       k_factor_40g at every corner, kick in the package, and a planted
+       layout fault that shorts the divider's series resistor, held to
+       fail k_factor_40g or kick.
+   * - T9
+     - The generator contacts alternate fingers at opposite ends when L is
+       below 0.26 um, so one gate bar per island would leave half of M1's
+       320 fingers unconnected. Spacing the ring and strap edges to 0.5 um
+       returns about 21 of the gate's 237 fF, about 0.16 dB at
+       ss_105C_1v62, and closing the rest with current would need 12.3 to
+       12.7 mW. Shared diffusion between M1 and M2 would split their
+       common node into 320 nets.
+     - serious
+     - Both gate bars stay, and M1 and M2 keep separate islands. The gate
+       capacitance is split by feature by probe extractions (bar fringe,
+       poly heads and pads, metal 3 tracks, metal 4 and metal 5 bus)
+       before the redraw, and changes are chosen that return at least
+       0.65 dB at ss_105C_1v62 on their own.
+     - make gate-capacitance, with the table by feature before and after
+       the redraw in runs/. sparam at every corner. LVS of the drawn core.
+   * - T10
+     - headroom_m1_sweep is worst at 65.2 mV (ss, low passives, 105 C,
+       1.62 V). M1 loses about 112 mV of margin per e-fold of core current
+       (runs/crossings.md), so 11 mW instead of 9.43 mW costs about 17 mV,
+       and Rset at 0.82 of its value about 23 mV, leaving 42 to 48 mV
+       against the 50 mV bound.
+     - serious
+     - Any current step re-centres the divider in the same change (about
+       0.665 of vdd for 17 % more current). Mr2 has room for it, 145 mV at
+       its worst.
+     - drift at every corner, with ss_n40C_1v62_low and ff_n40C_1v98 read
+       for the new Rset and ratio (rows headroom_m1_sweep and
+       headroom_mr2_sweep), and make crossings.

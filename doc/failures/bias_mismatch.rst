@@ -8,3 +8,7 @@ goal (drift plus three sigma) read 1.62 dB against 1.5 dB (signoff run of
 signoff/lna.toml). The pair now uses 15/0.5 devices with the same W/L, so
 the same inversion level, and eleven times the area. Iref moves by 2.6 %,
 the S21 sigma is 0.17 dB and the goal reads 0.93 dB.
+
+History. The sigma of 0.17 dB and the goal of 0.93 dB are the first
+drawing's. The second drawing reads 0.19 dB and 0.90 dB (``signoff run
+signoff/lna.toml``, datasheet section 4.2).

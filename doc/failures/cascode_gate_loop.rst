@@ -18,3 +18,8 @@ A series resistance in the bypass's branch damps the resonance. With
 band S11 margin before the input was retuned. Each half of the bypass now
 reaches vcas through two res_high_po units in parallel, and M2's own gate
 resistance stays at the estimate of the design note.
+
+History. The reruns above took M2's gate resistance as 1.37 ohm, the
+one-contact estimate of the second drawing's documents. Counted along the
+drawn gate path, M2's estimate is 1.20 ohm at typical and 1.72 ohm at the
+high corner (``make gate-resistance``, runs/gate_resistance.md).

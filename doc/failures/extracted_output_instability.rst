@@ -19,3 +19,10 @@ capacitance to 38 fF, but K was still 0.80 at ss_n40C_1v62. A drain
 snubber (100 ohm res_high_po in series with a 0.1 pF MIM) now loads the
 drain above the band for about 0.3 dB of S21 at 2.44 GHz. The figures
 after both changes are those of the signoff run given in the README.
+
+History. The 0.1 pF snubber and its 0.3 dB belong to the first drawing.
+The snubber capacitor was raised to 0.2 pF when the cascode gate path was
+reviewed (finding X3 of the design review record). On the second drawing
+the snubber is 100 ohm and 0.2 pF, returned on vss_in, and opening it gave
+back 0.53 dB of S21 at typical (finding L2). The figures in the README are
+those of the second drawing, not of this fix.

@@ -18,3 +18,10 @@ The input was retuned on the extraction with Lg at 5.2 nH and Ls at
 The gain was not won back. S21 is 10.36 dB at ss_105C_1v62 against the
 10 dB limit, and the margin would need the islands' gate wiring drawn
 with less area over the substrate.
+
+History. The cause given in the last sentence was revised after this
+note. Removing the extracted capacitance of one net class at a time showed
+that most of the gate's share is side coupling, from the metal 1 gate bars
+0.265 um from each island's own guard ring and the metal 2 gate bars
+0.175 um from the deg and mid straps, rather than area over the substrate
+(finding T1 of the design review record).

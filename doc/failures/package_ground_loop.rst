@@ -18,3 +18,7 @@ of M1, M2 and the bypass. K in the package is then 1.35 at 10 GHz and
 stays above 1 to 40 GHz, where the network is passive and K approaches 1
 from above. In the same reruns 0.3 nH on vss_in brought K down to 0.99
 near 4.1 GHz, so the datasheet asks for 0.2 nH or less on each ground pin.
+
+History. Lg of 5 nH and Ls of 0.5 nH were trial values of the retune on
+the second drawing, which settled at 5.2 and 0.55 nH. The 0.2 nH asked of
+each ground pin comes from a package bench without coupling between bonds.

@@ -13,3 +13,8 @@ the S21 peak back near 2.47 GHz, and the input was retuned with Lg at
 6 nH and Ls at 0.41 nH plus the 0.04 nH estimated for the core's deg
 wiring. The MIM generator's units were sized against the extraction, not
 the schematic, because the extraction adds about 4 % to each unit.
+
+History. The unit sides, Lg of 6 nH and Ls of 0.41 nH belong to the first
+drawing. On the second drawing C1 is three units of 22.67 um and C2 two of
+23.37 um, and the input is tuned with Lg at 5.2 nH and Ls at 0.55 nH
+(failure note "Gain lost to the islands' wiring").

@@ -1,0 +1,18 @@
+Gate resistance counted without its contact path
+================================================
+
+The second drawing's documents gave the gate resistance of M1 and M2 as
+0.977 ohm at typical and 1.369 ohm at the high corner, from
+(R_poly W_f / (3 L) + R_contact) / n_f. That form counts the channel and
+the licon, but not the 0.11 um poly neck between the diffusion and the
+contact head, the head poly, the mcon onto the gate bar or the via cuts
+from the bars to the gate bus. Measured on the drawing, the neck alone is
+35 ohm a finger at typical, against 161 ohm for the channel and 152 ohm for
+the licon.
+
+With every term a finger is 369 ohm at typical, and R_g is 1.243 ohm for
+M1 and 1.199 ohm for M2 (1.827 and 1.721 ohm at the high corner). With
+these values inserted, ``make gate-resistance`` raises NF at ss_105C_1v62
+from 3.371 to 3.463 dB, against 3.44 dB with the earlier estimate. The
+estimate now lists each term with the geometry that it takes
+(runs/gate_resistance.md).

@@ -12,6 +12,19 @@ Low-Noise Amplifier in a Digital 0.35 um CMOS Process" (sections II-A and
 II-D): near 50 ohm, where SFDR stays high while the amplifier is
 unconditionally stable.
 
+On a machine with the tools of section 3, two commands install the Python
+packages and run the tests and the whole sign-off, as CI does:
+
+```
+python3 -m pip install -r requirements.txt
+make check
+```
+
+Where python3 is an externally managed system Python, pip refuses to
+install, so create a virtual environment first (`python3 -m venv
+build/venv`, then `. build/venv/bin/activate`). `.ci/run` also installs
+ngspice, make, patch, Verilator and g++ with apt-get where they are missing.
+
 ## 1. Block diagram
 
 ```
@@ -106,6 +119,7 @@ design's rather than the specification's.
 | Delta in the package, 0.1 to 40 GHz | below 1 | 0.9998 | 0.9998 | ss_105C_1v62 |
 | NF in the package | at most 5.0 dB | 2.52 dB | 3.53 dB | ss_105C_1v62 |
 | Mirror ratio under diffusion stress | at most 3 % | 0.43 % | 0.43 % | tt_027C_1v80 |
+| IIP3 on the schematic core | at least -10 dBm | -0.04 dBm | -4.99 dBm | ss_n40C_1v62_low |
 
 In the package K approaches 1 from above at 40 GHz, where the pads and
 bonds make both ports nearly lossless reflections. The package bench's
@@ -113,6 +127,13 @@ ground bonds are 0.2 nH, and with 0.3 nH K falls to 0.82 at ff_n40C_1v98
 (`signoff sim signoff/lna.toml package --corner
 tt_027C_1v80,ff_n40C_1v98,ss_105C_1v62 --samples 0 --at
 lground=0.3n,0.5n`), so each ground pin needs 0.2 nH or less.
+
+The specification holds IIP3 on schematic transistors, and the iip3 row
+runs on the extracted core, so the iip3_schematic row holds the same bench
+on the schematic core. Its figures above are from `signoff sim
+signoff/lna.toml twotone_schematic --corner
+tt_027C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98,ss_n40C_1v62_low
+--samples 0 -j 2`, not yet from a whole `signoff run`.
 
 The drawn core measures 218.1 x 244.0 um (53,219 um2), and its extraction
 holds 5,531 fF of wiring capacitance (`signoff run
@@ -157,7 +178,7 @@ The project needs:
 | `make sweep` | source-impedance sweep at typical on the schematic, writes doc/source_sweep.csv and doc/plots/source_sweep.png |
 | `make crossings` | every bench at the crossings of process, passives, supply and temperature, writes runs/crossings.md |
 | `make gate-path` | sparam to 40 GHz at the four locked corners, and kick at tt_027C_1v80 and ff_n40C_1v98, with an estimated loop inductance and M2's gate resistance between vcas and M2's gates, writes runs/gate_path.md |
-| `make gate-resistance` | sparam and noise at the four locked corners with the one-contact gate resistance of M1 and M2 in a copy of the extracted netlist, writes runs/gate_resistance.md |
+| `make gate-resistance` | sparam and noise at the four locked corners with the gate resistance of M1 and M2, estimated from the drawn gate path, in a copy of the extracted netlist, writes runs/gate_resistance.md |
 | `make coupling` | sparam at tt_027C_1v80 and ff_n40C_1v98 with Lg to Ld coupling k from 0 to 0.05 on the extracted core, writes runs/coupling.md |
 | `make cputime` | CPU time of each bench, writes runs/bench_cpu.md |
 | `make coil-margin` | largest extra capacitance at each coil pin for which S11 and S21 meet their rows, writes runs/coil_margin.md (its record is from the first drawing; the script reads coil values that are now parameters of lna.spice and has not been run on the second) |
