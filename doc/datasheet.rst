@@ -28,7 +28,8 @@ corner serves chip simulations.
 
 * 12.0 dB gain at 2.44 GHz, 10.4 dB at the slowest corner
 * 2.4 dB noise figure typical, 3.4 dB at 105 C and 1.62 V
-* +0.8 dBm IIP3 typical, -4.5 dBm at the worst corner
+* -0.04 dBm IIP3 typical and -5.0 dBm at the worst corner on the schematic
+  core, +0.8 and -4.5 dBm on the extracted core
 * S11 of -10.1 dB or lower over the band at every corner
 * unconditionally stable from 0.1 to 40 GHz (Rollett K of 3.2 or more to
   10 GHz, 4.9 or more from 10 to 40 GHz), and in a package with 1 nH bonds
