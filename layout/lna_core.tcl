@@ -48,74 +48,19 @@ set rfac_bar     {26.0 28.0}
 set c2_bar       {81.0 82.6}
 set tap_strip    2.0
 
-# offsets inside a 1.5 um, 16-finger island, from its box and row centre
-set col0         0.835   ;# first source/drain column from the box edge
-set gate0        1.075   ;# first gate from the box edge
-set pitch        0.48
-set cb_col0      0.835
+set cb_col0      0.835   ;# Cb's first column and pitch
 set cb_pitch     1.29
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
 
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# generated device, box lower left at (x, y), optionally turned first
-proc place {name device x y args} {
-    set turn ""
-    if {[lindex $args 0] in {clockwise sideways}} {
-        set turn [lindex $args 0]
-        set args [lrange $args 1 end]
-    }
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    if {$turn eq "clockwise"} {clockwise 90}
-    if {$turn eq "sideways"} {sideways}
-    move to [grid $x]um [grid $y]um
-    select cell $name
-    set bbox [box values]
-    select clear
-    return $bbox
-}
+source [file join [file dirname [info script]] island.tcl]
 
 proc label_port {name layer index x1 y1 x2 y2} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make $index
-}
-
-proc col {x1 j} {
-    return [expr {$x1 + $::col0 + $j * $::pitch}]
-}
-
-proc gate {x1 i} {
-    return [expr {$x1 + $::gate0 + $i * $::pitch}]
-}
-
-proc track {x y1 y2} {
-    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-}
-
-# via 2 on a source/drain strap, side -1 below the row centre, +1 above
-proc strap_via {x c side} {
-    set y1 [expr {$c + $side * 0.3}]
-    set y2 [expr {$c + $side * 0.6}]
-    rect via2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
-}
-
-proc gate_via {x c side} {
-    set y1 [expr {$c + $side * 0.885}]
-    set y2 [expr {$c + $side * 1.165}]
-    rect via2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
 }
 
 cellname rename (UNNAMED) lna_core
@@ -220,44 +165,6 @@ foreach row {1 2} {
 # ----------------------------------------------------------------------------
 # Finger straps
 # ----------------------------------------------------------------------------
-# The generator contacts each gate once, at alternate ends, and leaves the
-# fingers apart. Gates join on metal 1 bars at both ends, each under a
-# metal 2 bar. Source and drain metal covers only the quarter of each
-# finger at the end of its strap, so that the two never run side by side:
-# full-length metal gave M2 95 fF from drain to source in an earlier drawing.
-
-proc gate_bars {x1 c sides} {
-    foreach side $sides {
-        set y1 [expr {$c + $side * 0.895}]
-        set y2 [expr {$c + $side * 1.155}]
-        rect metal1 [expr {$x1 + 0.875}] [expr {min($y1, $y2)}] [expr {$x1 + 8.475}] [expr {max($y1, $y2)}]
-        rect via1 [expr {$x1 + 0.925}] [expr {min($y1, $y2)}] [expr {$x1 + 8.425}] [expr {max($y1, $y2)}]
-        set y1 [expr {$c + $side * 0.875}]
-        set y2 [expr {$c + $side * 1.175}]
-        rect metal2 [expr {$x1 + 0.875}] [expr {min($y1, $y2)}] [expr {$x1 + 8.475}] [expr {max($y1, $y2)}]
-    }
-}
-
-# columns of parity low_parity take the strap below the row centre
-proc columns {x1 c low_parity} {
-    for {set j 0} {$j <= $::island_nf} {incr j} {
-        set x [col $x1 $j]
-        if {$j % 2 == $low_parity} {
-            set y1 [expr {$c - 0.665}]
-        } else {
-            set y1 [expr {$c + 0.2}]
-        }
-        rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 0.465}]
-        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.07}] [expr {$x + 0.13}] [expr {$y1 + 0.395}]
-    }
-}
-
-proc straps {first last c} {
-    set s1 [expr {[col $::island_x($first) 0] - 0.2}]
-    set s2 [expr {[col $::island_x($last) $::island_nf] + 0.2}]
-    rect metal2 $s1 [expr {$c - 0.7}] $s2 [expr {$c - 0.2}]
-    rect metal2 $s1 [expr {$c + 0.2}] $s2 [expr {$c + 0.7}]
-}
 
 foreach k [concat $mains $replica] {
     set x $island_x($k)
@@ -291,35 +198,12 @@ rect metal1 [expr {[col $x $island_nf] - 0.13}] [expr {$c1 - 0.665}] [expr {$x +
 # ----------------------------------------------------------------------------
 # Metal 3 tracks
 # ----------------------------------------------------------------------------
-# In every island: columns 1 and 9 carry deg down from M1 and drain up
-# from M2, columns 4 and 12 join M1's drain to M2's source (mid), and gates
-# 6 and 14 join each device's two gate bars.
 
 set deg_top  [lindex $deg_bus 1]
 set drain_y1 [lindex $drain_bus 0]
 
 foreach k $mains {
-    set x1 $island_x($k)
-    foreach j {1 9} {
-        set x [col $x1 $j]
-        track $x [expr {$deg_top - 1.0}] [expr {$c1 - 0.2}]
-        strap_via $x $c1 -1
-    }
-    foreach j {4 12} {
-        set x [col $x1 $j]
-        track $x [expr {$c1 + 0.2}] [expr {$c2 - 0.2}]
-        strap_via $x $c1 1
-        strap_via $x $c2 -1
-    }
-    foreach i {6 14} {
-        set x [gate $x1 $i]
-        foreach c [list $c1 $c2] {
-            track $x [expr {$c - 1.2}] [expr {$c + 1.2}]
-            gate_via $x $c -1
-            gate_via $x $c 1
-        }
-        rect via3 [expr {$x - 0.16}] [expr {$c1 - 0.4}] [expr {$x + 0.16}] [expr {$c1 + 0.4}]
-    }
+    main_tracks $island_x($k) $c1 $c2 $deg_top
 }
 
 # Drain tracks stay clear of the choke, which sits over the islands next to
@@ -327,11 +211,7 @@ foreach k $mains {
 set choke_islands [list $half_islands [expr {$replica + 1}]]
 foreach k $mains {
     if {$k in $choke_islands} continue
-    foreach j {1 9} {
-        set x [col $island_x($k) $j]
-        track $x [expr {$c2 + 0.2}] [expr {$drain_y1 + 1.5}]
-        strap_via $x $c2 1
-    }
+    drain_tracks $island_x($k) $c2 [expr {$drain_y1 + 1.5}]
 }
 
 # The halves of the cascode node (mid) meet on metal 2 between the rows.
