@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL    := tt_027C_1v80
 BENCHES    := sparam noise twotone drift powerup bias_start
 
-.PHONY: all typical check test model signoff sweep crossings cputime gate-path gate-resistance coupling coil-margin linearity plots layout layout-plot clean
+.PHONY: all typical check test model signoff sweep crossings cputime gate-path gate-resistance gate-capacitance coupling coil-margin linearity plots layout layout-plot clean
 
 all: typical
 
@@ -99,6 +99,9 @@ gate-path: layout
 
 gate-resistance: layout
 	$(PYTHON) runs/gate_resistance.py
+
+gate-capacitance: layout
+	$(PYTHON) runs/gate_capacitance.py
 
 coupling: layout
 	$(PYTHON) runs/coupling.py

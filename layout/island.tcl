@@ -68,16 +68,28 @@ proc gate_via {x c side} {
 # Finger straps
 # ----------------------------------------------------------------------------
 # The generator contacts each gate once, at alternate ends, and leaves the
-# fingers apart. Gates join on metal 1 bars at both ends, each under a
-# metal 2 bar. Source and drain metal covers only the quarter of each
-# finger at the end of its strap, so that the two never run side by side:
-# full-length metal gave M2 95 fF from drain to source in an earlier drawing.
+# fingers apart. Gates join on metal 1 bars at both ends. A main island's
+# bar rises to metal 2 only under its gate track, because a metal 2 bar
+# beside the source and drain straps added about 60 fF to M1's gate. The
+# replica's bars keep their metal 2. Source and drain metal covers only the
+# quarter of each finger at the end of its strap, so that the two never run
+# side by side: full-length metal gave M2 95 fF from drain to source in an
+# earlier drawing.
 
-proc gate_bars {x1 c sides} {
+proc gate_bars {x1 c sides {vias {}}} {
     foreach side $sides {
         set y1 [expr {$c + $side * 0.895}]
         set y2 [expr {$c + $side * 1.155}]
         rect metal1 [expr {$x1 + 0.875}] [expr {min($y1, $y2)}] [expr {$x1 + 8.475}] [expr {max($y1, $y2)}]
+        if {[llength $vias]} {
+            set p1 [expr {$c + $side * 0.875}]
+            set p2 [expr {$c + $side * 1.175}]
+            foreach x $vias {
+                rect via1 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
+                rect metal2 [expr {$x - 0.23}] [expr {min($p1, $p2)}] [expr {$x + 0.23}] [expr {max($p1, $p2)}]
+            }
+            continue
+        }
         rect via1 [expr {$x1 + 0.925}] [expr {min($y1, $y2)}] [expr {$x1 + 8.425}] [expr {max($y1, $y2)}]
         set y1 [expr {$c + $side * 0.875}]
         set y2 [expr {$c + $side * 1.175}]
@@ -110,8 +122,11 @@ proc straps {first last c} {
 # Metal 3 tracks of a main island
 # ----------------------------------------------------------------------------
 # Columns 1 and 9 carry deg down from M1 and drain up from M2, columns 4
-# and 12 join M1's drain to M2's source (mid), and gates 6 and 14 join each
-# device's two gate bars.
+# and 12 join M1's drain to M2's source (mid), and gate 6 joins each
+# device's two gate bars. One gate track an island is enough, because a
+# metal 1 bar fed at one point adds under 0.01 ohm to the gate.
+
+set gate_track 6
 
 proc main_tracks {x1 c1 c2 deg_top} {
     foreach j {1 9} {
@@ -125,15 +140,13 @@ proc main_tracks {x1 c1 c2 deg_top} {
         strap_via $x $c1 1
         strap_via $x $c2 -1
     }
-    foreach i {6 14} {
-        set x [gate $x1 $i]
-        foreach c [list $c1 $c2] {
-            track $x [expr {$c - 1.2}] [expr {$c + 1.2}]
-            gate_via $x $c -1
-            gate_via $x $c 1
-        }
-        rect via3 [expr {$x - 0.16}] [expr {$c1 - 0.4}] [expr {$x + 0.16}] [expr {$c1 + 0.4}]
+    set x [gate $x1 $::gate_track]
+    foreach c [list $c1 $c2] {
+        track $x [expr {$c - 1.2}] [expr {$c + 1.2}]
+        gate_via $x $c -1
+        gate_via $x $c 1
     }
+    rect via3 [expr {$x - 0.16}] [expr {$c1 - 0.4}] [expr {$x + 0.16}] [expr {$c1 + 0.4}]
 }
 
 proc drain_tracks {x1 c2 top} {

@@ -168,13 +168,16 @@ foreach row {1 2} {
 
 foreach k [concat $mains $replica] {
     set x $island_x($k)
-    gate_bars $x $c1 {-1 1}
     columns $x $c1 0
     columns $x $c2 1
 }
 foreach k $mains {
-    gate_bars $island_x($k) $c2 {-1}
+    set x $island_x($k)
+    set via_x [gate $x $gate_track]
+    gate_bars $x $c1 {-1 1} $via_x
+    gate_bars $x $c2 {-1} $via_x
 }
+gate_bars $island_x($replica) $c1 {-1 1}
 gate_bars $island_x($replica) $c2 {-1 1}
 foreach half [list $main_a $main_b] {
     straps [lindex $half 0] [lindex $half end] $c1
@@ -425,28 +428,22 @@ set term [terminal $choke_box $choke_l east]
 terminal_stack $term 4
 lassign $term yc tx1 tx2
 set rfg_drop [expr {($tx1 + $tx2) / 2.0}]
-rect metal4 [expr {$rfg_drop - 0.75}] [expr {$c1 - 0.9}] [expr {$rfg_drop + 0.75}] [expr {$yc + 0.3}]
+set bus_half 0.45
+rect metal4 [expr {$rfg_drop - 0.75}] [expr {$c1 - $bus_half}] [expr {$rfg_drop + 0.75}] [expr {$yc + 0.3}]
 
 # ----------------------------------------------------------------------------
 # Gate bus (rfg) and source bus (deg)
 # ----------------------------------------------------------------------------
-# rfg runs on metal 4 with a metal 5 strap over M1, broken where iref
-# crosses, and Cc feeds it at three points, so that the bus adds well under
-# an ohm to the gate resistance. deg runs on its own 5.4 um metal 3 bus
-# and leaves at the middle of the row, never through the ring.
+# rfg runs on a 0.9 um metal 4 bus, which only just covers the via 3 on
+# each gate track, and Cc feeds it at three points. A metal 5 strap and a
+# wider bus halved its resistance in the second drawing, but their edges
+# added about 30 fF to the gate for a few hundredths of an ohm. deg runs on
+# its own 5.4 um metal 3 bus and leaves at the middle of the row, never
+# through the ring.
 
 set bus_x1 [expr {$island_x(1) + 0.5}]
 set bus_x2 [expr {$island_x($last) - 0.5}]
-rect metal4 $bus_x1 [expr {$c1 - 0.9}] $bus_x2 [expr {$c1 + 0.9}]
-set gap_x1 [expr {$iref_x - 2.4}]
-set gap_x2 [expr {$iref_x + 2.4}]
-rect metal5 $bus_x1 [expr {$c1 - 0.9}] $gap_x1 [expr {$c1 + 0.9}]
-rect metal5 $gap_x2 [expr {$c1 - 0.9}] $bus_x2 [expr {$c1 + 0.9}]
-foreach k $mains {
-    set x [expr {$island_x($k) + $island_w / 2.0}]
-    if {$x + 0.71 > $gap_x1 && $x - 0.71 < $gap_x2} continue
-    rect via4 [expr {$x - 0.59}] [expr {$c1 - 0.59}] [expr {$x + 0.59}] [expr {$c1 + 0.59}]
-}
+rect metal4 $bus_x1 [expr {$c1 - $bus_half}] $bus_x2 [expr {$c1 + $bus_half}]
 
 rect metal3 $island_x(1) [lindex $deg_bus 0] $island_x($last) [lindex $deg_bus 1]
 
@@ -455,7 +452,8 @@ rect metal3 $island_x(1) [lindex $deg_bus 0] $island_x($last) [lindex $deg_bus 1
 # ----------------------------------------------------------------------------
 # Two units sit west of the pins and one east of them, turned so that its
 # bottom plate strip faces the pins. The strips meet on a metal 4 bar
-# across the pin gap.
+# across the pin gap. The top plates rise to the gate bus on 3 um drops that
+# narrow to 1 um over the deg bus, to keep the crossing small.
 
 set cap {sky130_fd_pr__cap_mim_m3_1}
 set cc_w    [expr {$cc_side + 1.86}]
@@ -477,7 +475,8 @@ rect metal4 [expr {[lindex $cc_box 2] - 0.5}] [lindex $rfac_bar 0] \
 foreach xc [list [expr {[lindex $cc_box 0] + 14.7}] \
                  [expr {[lindex $cc_box 0] + 14.7 + $cc_w + 1.2}] \
                  [expr {[lindex $cc_east_box 0] + 16.16}]] {
-    rect metal4 [expr {$xc - 1.5}] 20.0 [expr {$xc + 1.5}] [expr {$c1 + 0.9}]
+    rect metal4 [expr {$xc - 1.5}] 20.0 [expr {$xc + 1.5}] [expr {[lindex $deg_bus 0] - 1.0}]
+    rect metal4 [expr {$xc - 0.5}] 20.0 [expr {$xc + 0.5}] [expr {$c1 + $bus_half}]
 }
 
 # deg and vss_in leave side by side through the gap
