@@ -435,11 +435,12 @@ rect metal4 [expr {$rfg_drop - 0.75}] [expr {$c1 - $bus_half}] [expr {$rfg_drop 
 # Gate bus (rfg) and source bus (deg)
 # ----------------------------------------------------------------------------
 # rfg runs on a 0.9 um metal 4 bus, which only just covers the via 3 on
-# each gate track, and Cc feeds it at three points. A metal 5 strap and a
-# wider bus halved its resistance in the second drawing, but their edges
-# added about 30 fF to the gate for a few hundredths of an ohm. deg runs on
-# its own 5.4 um metal 3 bus and leaves at the middle of the row, never
-# through the ring.
+# each gate track, and Cc feeds it at three points. With its drops the bus
+# adds about 0.44 ohm to the gate, estimated from the sheet resistance. The
+# 1.8 um bus under a metal 5 strap of the second drawing added 0.15 ohm but
+# about 30 fF more to the gate, which cost far more gain than the resistance.
+# deg runs on its own 5.4 um metal 3 bus and leaves at the middle of the
+# row, never through the ring.
 
 set bus_x1 [expr {$island_x(1) + 0.5}]
 set bus_x2 [expr {$island_x($last) - 0.5}]

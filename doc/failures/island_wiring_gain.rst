@@ -18,3 +18,14 @@ The input was retuned on the extraction with Lg at 5.2 nH and Ls at
 The gain was not won back. S21 is 10.36 dB at ss_105C_1v62 against the
 10 dB limit, and the margin would need the islands' gate wiring drawn
 with less area over the substrate.
+
+History. The third drawing took most of the gate wiring back out. A probe
+extraction split the capacitance of rfg, the M1-M2 node and deg by drawn
+feature (``make gate-capacitance``, runs/gate_capacitance.md). Side coupling
+to the ring was the smaller part (about 4 fF). The metal 2 over every gate
+bar, the second gate track of each island and the metal 5 strap over a
+1.8 um gate bus were larger. Without them, and with Cc's drops narrowed over
+the deg bus, rfg keeps 164 fF to vss_in, deg and the M1-M2 node instead of
+248 fF (extracted). S21 at ss_105C_1v62 rose from 10.36 to 11.12 dB with
+the same coils (``signoff sim signoff/lna.toml sparam noise --corner
+tt_027C_1v80,ss_105C_1v62 --samples 0 -j 2``, extracted core).
