@@ -21,11 +21,11 @@ with less area over the substrate.
 
 History. The third drawing took most of the gate wiring back out. A probe
 extraction split the capacitance of rfg, the M1-M2 node and deg by drawn
-feature (``make gate-capacitance``, runs/gate_capacitance.md). Side coupling
-to the ring was the smaller part (about 4 fF). The metal 2 over every gate
-bar, the second gate track of each island and the metal 5 strap over a
-1.8 um gate bus were larger. Without them, and with Cc's drops narrowed over
-the deg bus, rfg keeps 164 fF to vss_in, deg and the M1-M2 node instead of
-248 fF (extracted). S21 at ss_105C_1v62 rose from 10.36 to 11.12 dB with
+feature (``make gate-capacitance``, runs/gate_capacitance.md). Taking the
+rings' metal 1 away moves the gate's capacitance by only about 4 fF. The
+metal 2 over every gate bar, the second gate track of each island and the
+metal 5 strap over a 1.8 um gate bus each cost far more. Without them, and with Cc's drops narrowed over
+the deg bus, rfg keeps 161 fF to vss_in, deg and the M1-M2 node instead of
+237 fF (extracted). S21 at ss_105C_1v62 rose from 10.36 to 11.12 dB with
 the same coils (``signoff sim signoff/lna.toml sparam noise --corner
 tt_027C_1v80,ss_105C_1v62 --samples 0 -j 2``, extracted core).
