@@ -19,9 +19,18 @@ The gain was not won back. S21 is 10.36 dB at ss_105C_1v62 against the
 10 dB limit, and the margin would need the islands' gate wiring drawn
 with less area over the substrate.
 
-History. The cause given in the last sentence was revised after this
-note. Removing the extracted capacitance of one net class at a time showed
-that most of the gate's share is side coupling, from the metal 1 gate bars
-0.265 um from each island's own guard ring and the metal 2 gate bars
-0.175 um from the deg and mid straps, rather than area over the substrate
-(finding T1 of the design review record).
+History. The cause given in the last sentence was revised twice after
+this note. Removing the extracted capacitance of one net class at a time
+pointed at side coupling, from the metal 1 gate bars 0.265 um from each
+island's own guard ring and the metal 2 gate bars 0.175 um from the deg and
+mid straps, rather than area over the substrate (finding T1 of the design
+review record). A probe extraction then split the capacitance of rfg, the
+M1-M2 node and deg by drawn feature (``make gate-capacitance``,
+runs/gate_capacitance.md). Taking the rings' metal 1 away moves the gate's
+capacitance by only about 4 fF. The metal 2 over every gate bar, the second
+gate track of each island and the metal 5 strap over a 1.8 um gate bus each
+cost far more. The third drawing took those out, and narrowed Cc's drops
+over the deg bus: rfg keeps 161 fF to vss_in, deg and the M1-M2 node
+instead of 237 fF (extracted). S21 at ss_105C_1v62 rose from 10.36 to
+11.12 dB with the same coils (``signoff sim signoff/lna.toml sparam noise
+--corner tt_027C_1v80,ss_105C_1v62 --samples 0 -j 2``, extracted core).
