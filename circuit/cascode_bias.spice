@@ -5,9 +5,21 @@
 .subckt cascode_bias vdd vcas vss_in vss
 
 * divider, about 0.65 of vdd at 28 uA
-* The cascode gates' bypass sits beside M2 in cascode_core.
-xr1 vdd  vcas   vss_in sky130_fd_pr__res_high_po w=0.35 l=21.66
-xr2 vcas vss_in vss_in sky130_fd_pr__res_high_po w=0.35 l=40.74
+xr1 vdd  vdiv   vss_in sky130_fd_pr__res_high_po w=0.35 l=21.66
+xr2 vdiv vss_in vss_in sky130_fd_pr__res_high_po w=0.35 l=40.74
+
+* divider bypass, about 3 pF on the divider's own tap
+* The three units fill the room that the band leaves beside the divider,
+* within the generator's 30 um. They reach vcas only through Rdiv, about
+* 2.9 kohm, so the damped bypass beside M2 stays the cascode gates' only RF
+* path. A MIM joined to vcas directly would short its 25 ohm dampers, and
+* the gate loop then oscillates near 20 GHz, which a capacitance-only
+* extraction does not show. Rdiv carries no DC, because vcas feeds gates
+* alone, and it adds about 15 ns to vcas's settling through Cb.
+xcdiva vdiv vss_in sky130_fd_pr__cap_mim_m3_1 w=16 l=30
+xcdivb vdiv vss_in sky130_fd_pr__cap_mim_m3_1 w=16 l=30
+xcdivc vdiv vss_in sky130_fd_pr__cap_mim_m3_1 w=30 l=15.5
+xrdiv  vcas vdiv   vss_in sky130_fd_pr__res_high_po w=0.35 l=2
 
 * RF return of the drain coil, 100 pF
 * The tank current must close here rather than through the supply wiring,

@@ -16,6 +16,9 @@ set cb_nf        60      ;# each half of the cascode gate bypass
 set choke_l      20.5
 set r1_l         21.66
 set r2_l         40.74
+set rdiv_l       2.0     ;# divider bypass's series resistor
+set cdiv_column  {16 30} ;# two divider bypass units west of Cret, w l
+set cdiv_band    {30 15.5} ;# one under Cret, east of R1's vdd drop
 set cc_side      29.0
 set c1_side      22.67
 set c1_units     3
@@ -619,32 +622,46 @@ rect via1 [expr {$vss_in_x1 + 0.2}] 0.2 [expr {$vss_in_x2 - 0.2}] [expr {$neck_y
 rect metal3 $island_x(1) [lindex $drain_bus 0] $cell_x2 [lindex $drain_bus 1]
 
 # ----------------------------------------------------------------------------
-# Divider (vcas between R2 and R1) and its lanes to the rows
+# Divider (vdiv between R2 and R1), Rdiv to vcas and the lanes to the rows
 # ----------------------------------------------------------------------------
 
 set bbox [place r2 $res 4.0 [expr {$band_y + 0.2}] clockwise l $r2_l {*}$res_args]
 set r2_box $bbox
 set bbox [place r1 $res 4.0 [lindex $r2_box 3] clockwise l $r1_l {*}$res_args]
 set r1_box $bbox
+set bbox [place rdiv $res 4.0 [lindex $r1_box 3] clockwise l $rdiv_l {*}$res_args]
+set rdiv_box $bbox
 
 # rings joined, and to vss_in
 set y [lindex $r2_box 3]
 rect psubdiff 4.18 [expr {$y - 0.21}] [expr {[lindex $r1_box 2] - 0.18}] [expr {$y + 0.21}]
-rect metal1 4.15 [expr {[lindex $r2_box 1] + 0.29}] 4.38 [expr {[lindex $r1_box 3] - 0.29}]
+set y [lindex $r1_box 3]
+rect psubdiff 4.18 [expr {$y - 0.21}] [expr {[lindex $rdiv_box 2] - 0.18}] [expr {$y + 0.21}]
+rect metal1 4.15 [expr {[lindex $r2_box 1] + 0.29}] 4.38 [expr {[lindex $rdiv_box 3] - 0.29}]
 rect metal1 [lindex $vss_in_lane 0] [expr {[lindex $r2_box 1] + 0.29}] 4.38 [expr {[lindex $r1_box 3] - 0.29}]
 set lane_top [expr {[lindex $r1_box 3] - 0.29}]
 rect metal1 [lindex $vss_in_lane 0] [expr {$c1 - 1.65}] [lindex $vss_in_lane 1] $lane_top
 
-# vcas at the west ends
+# vdiv at the west ends of R2 and R1, and along R1 to Rdiv's east end
 set low  [terminal $r2_box $r2_l west]
 set high [terminal $r1_box $r1_l west]
+set rdiv_west [terminal $rdiv_box $rdiv_l west]
+set rdiv_east [terminal $rdiv_box $rdiv_l east]
 terminal_stack $low 2
 terminal_stack $high 2
+terminal_stack $rdiv_west 2
+terminal_stack $rdiv_east 4
 rect metal2 [expr {[lindex $low 1] + 0.1}] [expr {[lindex $low 0] - 0.3}] \
             [expr {[lindex $low 2] - 0.1}] [expr {[lindex $high 0] + 0.3}]
-rect metal2 [lindex $vcas_lane 0] [expr {[lindex $low 0] - 0.3}] \
-            [expr {[lindex $low 1] + 0.1}] [expr {[lindex $low 0] + 0.3}]
-rect metal2 [lindex $vcas_lane 0] [expr {$c2 + 0.875}] [lindex $vcas_lane 1] [expr {[lindex $low 0] + 0.3}]
+rect metal2 [expr {[lindex $high 2] - 0.1}] [expr {[lindex $high 0] - 0.3}] \
+            [expr {[lindex $rdiv_east 2] - 0.1}] [expr {[lindex $high 0] + 0.3}]
+rect metal2 [expr {[lindex $rdiv_east 1] + 0.1}] [expr {[lindex $high 0] - 0.3}] \
+            [expr {[lindex $rdiv_east 2] - 0.1}] [expr {[lindex $rdiv_east 0] + 0.3}]
+
+# vcas from Rdiv's west end down the lane
+rect metal2 [lindex $vcas_lane 0] [expr {[lindex $rdiv_west 0] - 0.3}] \
+            [expr {[lindex $rdiv_west 1] + 0.1}] [expr {[lindex $rdiv_west 0] + 0.3}]
+rect metal2 [lindex $vcas_lane 0] [expr {$c2 + 0.875}] [lindex $vcas_lane 1] [expr {[lindex $rdiv_west 0] + 0.3}]
 
 # R2's east end to its ring (vss_in), R1's east end up to vdd
 set term [terminal $r2_box $r2_l east]
@@ -655,6 +672,44 @@ terminal_stack $term 4
 lassign $term yc tx1 tx2
 set vdd_drop [expr {($tx1 + $tx2) / 2.0}]
 rect metal4 [expr {$vdd_drop - 0.75}] [expr {$yc - 0.3}] [expr {$vdd_drop + 0.75}] [expr {$cret_y + 1.0}]
+
+# ----------------------------------------------------------------------------
+# Divider bypass Cdiv (vdiv top, vss_in bottom)
+# ----------------------------------------------------------------------------
+# Two units stand west of Cret and one lies under it, east of R1's vdd drop.
+# vdiv reaches the top plates on metal 4 from Rdiv's east end, and the
+# bottom plates meet on metal 3 and drop to vss_in beside the rings.
+
+lassign $cdiv_column column_w column_l
+lassign $cdiv_band band_w band_l
+set cdiv_y [expr {[lindex $rdiv_box 3] + 3.0}]
+set cdiv_box(a) [place cdiv_a $cap 1.0 $cdiv_y w $column_w l $column_l nx 1 ny 1]
+set cdiv_box(b) [place cdiv_b $cap 1.0 [expr {[lindex $cdiv_box(a) 3] + 1.4}] w $column_w l $column_l nx 1 ny 1]
+set cdiv_box(c) [place cdiv_c $cap [expr {$vdd_drop + 2.35}] $cdiv_y w $band_w l $band_l nx 1 ny 1]
+
+# bottom plates
+lassign $cdiv_box(a) x1 y1 x2
+rect metal3 $x1 $y1 $x2 [lindex $cdiv_box(b) 3]
+lassign $cdiv_box(c) cx1 cy1 cx2 cy2
+rect metal3 $cx1 $cy1 $cx2 $cy2
+rect metal3 $x2 $y1 $cx1 [expr {$y1 + 2.0}]
+rect metal3 $x1 [expr {[lindex $r2_box 1] + 0.4}] 4.2 $y1
+rect metal2 [lindex $vss_in_lane 0] [expr {[lindex $r2_box 1] + 0.4}] 4.2 [expr {[lindex $r1_box 3] - 0.4}]
+rect via1 1.75 [expr {[lindex $r2_box 1] + 0.55}] 4.05 [expr {[lindex $r1_box 3] - 0.55}]
+rect via2 1.8 [expr {[lindex $r2_box 1] + 0.6}] 4.0 [expr {[lindex $r1_box 3] - 0.6}]
+
+# top plates
+set tap_x1 [expr {[lindex $rdiv_east 1] + 0.1}]
+set tap_x2 [expr {[lindex $rdiv_east 2] - 0.1}]
+set bar_y1 [expr {$band_y + 0.4}]
+set bar_y2 [expr {$band_y + 2.4}]
+set xm [expr {$cx1 + 0.2 + $band_w / 2.0}]
+rect metal4 $tap_x1 $bar_y1 $tap_x2 [expr {$y1 + 1.2}]
+rect metal4 $tap_x1 $bar_y1 [expr {$xm + 1.0}] $bar_y2
+rect metal4 [expr {$xm - 1.0}] $bar_y1 [expr {$xm + 1.0}] [expr {$cy1 + 1.2}]
+set xm [expr {$x1 + 0.2 + $column_w / 2.0}]
+rect metal4 [expr {$xm - 1.0}] [expr {[lindex $cdiv_box(a) 3] - 1.2}] \
+            [expr {$xm + 1.0}] [expr {[lindex $cdiv_box(b) 1] + 1.2}]
 
 # ----------------------------------------------------------------------------
 # Tap capacitors C1 (drain top, tap bottom) and C2 (tap top, vss bottom)
