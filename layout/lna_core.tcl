@@ -34,7 +34,8 @@ set cret_rows    5
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 # Input pins (rfac, iref, deg, vss_in) sit on the south edge, output and
-# supply pins (drain, tap, vdd, vss) on the east edge. Other metal 3 keeps
+# supply pins (drain, tap, vdd, vss) on the east edge, drain and tap well
+# north of the south edge where Lg and Ls land. Other metal 3 keeps
 # 1.34 um from a MIM's capm and other metal 4 as far from a capm2 (capm.11,
 # cap2m.11), which sets the gaps around the MIM bands.
 
@@ -50,6 +51,8 @@ set vss_in_lane  {1.6 2.6}
 set rfac_bar     {26.0 28.0}
 set c2_bar       {81.0 82.6}
 set tap_strip    2.0
+set drain_strap  {0.5 4.5}   ;# metal 5, east of the rows and Cret
+set tap_strap    {6.1 9.1}
 
 # offsets inside a 1.5 um, 16-finger island, from its box and row centre
 set col0         0.835   ;# first source/drain column from the box edge
@@ -699,13 +702,13 @@ rect via1 1.75 [expr {[lindex $r2_box 1] + 0.55}] 4.05 [expr {[lindex $r1_box 3]
 rect via2 1.8 [expr {[lindex $r2_box 1] + 0.6}] 4.0 [expr {[lindex $r1_box 3] - 0.6}]
 
 # top plates
-set tap_x1 [expr {[lindex $rdiv_east 1] + 0.1}]
-set tap_x2 [expr {[lindex $rdiv_east 2] - 0.1}]
+set vdiv_x1 [expr {[lindex $rdiv_east 1] + 0.1}]
+set vdiv_x2 [expr {[lindex $rdiv_east 2] - 0.1}]
 set bar_y1 [expr {$band_y + 0.4}]
 set bar_y2 [expr {$band_y + 2.4}]
 set xm [expr {$cx1 + 0.2 + $band_w / 2.0}]
-rect metal4 $tap_x1 $bar_y1 $tap_x2 [expr {$y1 + 1.2}]
-rect metal4 $tap_x1 $bar_y1 [expr {$xm + 1.0}] $bar_y2
+rect metal4 $vdiv_x1 $bar_y1 $vdiv_x2 [expr {$y1 + 1.2}]
+rect metal4 $vdiv_x1 $bar_y1 [expr {$xm + 1.0}] $bar_y2
 rect metal4 [expr {$xm - 1.0}] $bar_y1 [expr {$xm + 1.0}] [expr {$cy1 + 1.2}]
 set xm [expr {$x1 + 0.2 + $column_w / 2.0}]
 rect metal4 [expr {$xm - 1.0}] [expr {[lindex $cdiv_box(a) 3] - 1.2}] \
@@ -841,20 +844,58 @@ set vdd_x1 [expr {$cret_x2 + 0.3}]
 rect metal4 $vdd_x1 $cret_y $cell_x2 [expr {$cret_top + 30.805}]
 
 # ----------------------------------------------------------------------------
+# Drain and tap straps to the east edge
+# ----------------------------------------------------------------------------
+# Both run north on metal 5 beside Cret. vss and vdd cross under them to the
+# edge on metal 3 and metal 4, and the tap strip crosses under the drain.
+
+set edge_x2 [expr {$cell_x2 + [lindex $tap_strap 1]}]
+set drain_x1 [expr {$cell_x2 + [lindex $drain_strap 0]}]
+set drain_x2 [expr {$cell_x2 + [lindex $drain_strap 1]}]
+set tap_x1 [expr {$cell_x2 + [lindex $tap_strap 0]}]
+set vss_y [expr {$cret_y + 1.0 * $cret_dy}]
+set tap_y [expr {$cret_y + 1.6 * $cret_dy}]
+set vdd_y [expr {$cret_y + 2.5 * $cret_dy}]
+set drain_y [expr {$vdd_y + 25.0}]
+
+# via stack from metal 3 to metal 5 over a rectangle
+proc stack_35 {x1 y1 x2 y2} {
+    rect metal3 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal4 $x1 $y1 $x2 $y2
+    rect via4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    rect metal5 $x1 $y1 $x2 $y2
+}
+
+lassign $drain_bus bus_y1 bus_y2
+rect metal3 $cell_x2 $bus_y1 $drain_x2 $bus_y2
+rect metal4 [expr {$cell_x2 - 1.2}] [lindex $drain_bar 0] $drain_x1 [lindex $drain_bar 1]
+stack_35 $drain_x1 $bus_y1 $drain_x2 $bus_y2
+rect metal5 $drain_x1 $bus_y1 $drain_x2 [expr {$drain_y + 5.0}]
+rect metal5 $drain_x1 [expr {$drain_y - 5.0}] $edge_x2 [expr {$drain_y + 5.0}]
+
+set strip_y2 [expr {[lindex $c1_box 3] + $tap_strip}]
+rect metal3 $cell_x2 [expr {$strip_y2 - 6.0}] $edge_x2 $strip_y2
+stack_35 $tap_x1 [expr {$strip_y2 - 6.0}] $edge_x2 $strip_y2
+rect metal5 $tap_x1 [expr {$strip_y2 - 6.0}] $edge_x2 [expr {$tap_y + 5.0}]
+
+rect metal3 $cell_x2 [expr {$vss_y - 5.0}] $edge_x2 [expr {$vss_y + 5.0}]
+# Within 0.4 um of Cret's east strip, vdd's metal 4 must stay under 3 um wide.
+rect metal4 [expr {$cell_x2 - 0.1}] [expr {$vdd_y - 1.4}] $drain_x1 [expr {$vdd_y + 1.4}]
+rect metal4 $drain_x1 [expr {$vdd_y - 5.0}] $edge_x2 [expr {$vdd_y + 5.0}]
+
+# ----------------------------------------------------------------------------
 # Ports, in the schematic's order
 # ----------------------------------------------------------------------------
 
 set rfac_x [expr {[lindex $cc_box 0] + 20.0}]
 label_port rfac   metal3 1 $rfac_x 0 [expr {$rfac_x + 10.0}] 1.0
 label_port deg    metal3 2 $deg_x1 0 $deg_x2 1.0
-label_port drain  metal3 3 [expr {$cell_x2 - 1.0}] [lindex $drain_bus 0] $cell_x2 [lindex $drain_bus 1]
-set tap_y [expr {([lindex $c1_box 1] + [lindex $c1_box 3]) / 2.0}]
-label_port tap    metal3 4 [expr {$cell_x2 - 1.0}] [expr {$tap_y - 5.0}] $cell_x2 [expr {$tap_y + 5.0}]
+label_port drain  metal5 3 [expr {$edge_x2 - 1.0}] [expr {$drain_y - 5.0}] $edge_x2 [expr {$drain_y + 5.0}]
+label_port tap    metal5 4 [expr {$edge_x2 - 1.0}] [expr {$tap_y - 5.0}] $edge_x2 [expr {$tap_y + 5.0}]
 label_port iref   metal5 5 [expr {$iref_x - 0.8}] 0 [expr {$iref_x + 0.8}] 1.6
-set vdd_y [expr {$cret_y + 2.5 * $cret_dy}]
-label_port vdd    metal4 6 [expr {$cell_x2 - 1.0}] [expr {$vdd_y - 10.0}] $cell_x2 [expr {$vdd_y + 10.0}]
-set vss_y [expr {$cret_y + 1.0 * $cret_dy}]
-label_port vss    metal3 7 [expr {$cell_x2 - 1.0}] [expr {$vss_y - 10.0}] $cell_x2 [expr {$vss_y + 10.0}]
+label_port vdd    metal4 6 [expr {$edge_x2 - 1.0}] [expr {$vdd_y - 5.0}] $edge_x2 [expr {$vdd_y + 5.0}]
+label_port vss    metal3 7 [expr {$edge_x2 - 1.0}] [expr {$vss_y - 5.0}] $edge_x2 [expr {$vss_y + 5.0}]
 label_port vss_in metal2 8 $vss_in_x1 0 $vss_in_x2 1.0
 
 # ----------------------------------------------------------------------------
