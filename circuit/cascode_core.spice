@@ -29,11 +29,11 @@ xrcbb2 vcas_b vcas   vss_in sky130_fd_pr__res_high_po w=5.73 l=0.51
 * C1 in series with C2 tunes 2 nH to 2.47 GHz on the extracted core, loaded
 * Q near 3, and maps 50 ohm to about 150 ohm at the drain. Each unit names
 * its top plate first, so C1's bottom plate sits on the tap and C2's on vss.
-xc1a drain tap sky130_fd_pr__cap_mim_m3_1 w=22.67 l=22.67
-xc1b drain tap sky130_fd_pr__cap_mim_m3_1 w=22.67 l=22.67
-xc1c drain tap sky130_fd_pr__cap_mim_m3_1 w=22.67 l=22.67
-xc2a tap   vss sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
-xc2b tap   vss sky130_fd_pr__cap_mim_m3_1 w=23.37 l=23.37
+xc1a drain tap sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45
+xc1b drain tap sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45
+xc1c drain tap sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45
+xc2a tap   vss sky130_fd_pr__cap_mim_m3_1 w=23.14 l=23.14
+xc2b tap   vss sky130_fd_pr__cap_mim_m3_1 w=23.14 l=23.14
 
 * drain snubber, 100 ohm and 0.2 pF
 * It returns on vss_in, the ground of M1, M2 and the cascode bypass. Returned

@@ -20,9 +20,9 @@ set rdiv_l       2.0     ;# divider bypass's series resistor
 set cdiv_column  {16 30} ;# two divider bypass units west of Cret, w l
 set cdiv_band    {30 15.5} ;# one under Cret, east of R1's vdd drop
 set cc_side      29.0
-set c1_side      22.67
+set c1_side      22.45
 set c1_units     3
-set c2_side      23.37
+set c2_side      23.14
 set c2_units     2
 set snub_side    10.0
 set snub_l       0.51
@@ -753,10 +753,13 @@ set c2_plates [join_mim $bbox $c2_side]
 bar_mim $c2_plates $c2_units $c2_side $c2_bar
 
 # tap strip above C1's plate, under C2's bar
-rect metal3 [lindex $c1_box 0] [lindex $c1_box 3] $cell_x2 [expr {[lindex $c1_box 3] + $tap_strip}]
+# The strip reaches at least 0.85 um over the bar, so that a smaller C1
+# still leaves room for the vias.
+set strip_y2 [expr {max([lindex $c1_box 3] + $tap_strip, [lindex $c2_bar 0] + 0.85)}]
+rect metal3 [lindex $c1_box 0] [lindex $c1_box 3] $cell_x2 $strip_y2
 rect metal4 [lindex $c2_box 0] [lindex $c2_bar 0] [expr {[lindex $c1_box 2] - 1.0}] [lindex $c2_bar 1]
 rect via3 [expr {[lindex $c1_box 0] + 1.0}] [expr {[lindex $c2_bar 0] + 0.2}] \
-          [expr {[lindex $c1_box 2] - 1.0}] [expr {[lindex $c1_box 3] + $tap_strip - 0.2}]
+          [expr {[lindex $c1_box 2] - 1.0}] [expr {$strip_y2 - 0.2}]
 
 # C2's bottom plate up into Cret's
 rect metal3 [lindex $c2_box 0] [lindex $c2_box 3] [lindex $c2_box 2] $cret_y
@@ -874,7 +877,6 @@ stack_35 $drain_x1 $bus_y1 $drain_x2 $bus_y2
 rect metal5 $drain_x1 $bus_y1 $drain_x2 [expr {$drain_y + 5.0}]
 rect metal5 $drain_x1 [expr {$drain_y - 5.0}] $edge_x2 [expr {$drain_y + 5.0}]
 
-set strip_y2 [expr {[lindex $c1_box 3] + $tap_strip}]
 rect metal3 $cell_x2 [expr {$strip_y2 - 6.0}] $edge_x2 $strip_y2
 stack_35 $tap_x1 [expr {$strip_y2 - 6.0}] $edge_x2 $strip_y2
 rect metal5 $tap_x1 [expr {$strip_y2 - 6.0}] $edge_x2 [expr {$tap_y + 5.0}]
