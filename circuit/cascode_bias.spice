@@ -5,8 +5,8 @@
 .subckt cascode_bias vdd vcas vss_in vss
 
 * divider, about 0.65 of vdd at 28 uA
-xr1 vdd  vdiv   vss_in sky130_fd_pr__res_high_po w=0.35 l=21.66
-xr2 vdiv vss_in vss_in sky130_fd_pr__res_high_po w=0.35 l=40.74
+xr1 vdd  vdiv   vss_in sky130_fd_pr__res_high_po w=0.35 l=19.97
+xr2 vdiv vss_in vss_in sky130_fd_pr__res_high_po w=0.35 l=42.43
 
 * divider bypass, about 3 pF on the divider's own tap
 * The three units fill the room that the band leaves beside the divider,

@@ -14,7 +14,7 @@ xm2a    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad
 xm2b    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ unit of xm1, 2 of 4
 xm2c    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ unit of xm1, 3 of 4
 xm2d    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ unit of xm1, 4 of 4
-xrset   source2 vss   vss         sky130_fd_pr__res_high_po w=2.85 l=10.95                                          $ l trimmed for 250 uA, wide for a small head
+xrset   source2 vss   vss         sky130_fd_pr__res_high_po w=2.85 l=9.5                                            $ l trimmed for 250 uA, wide for a small head
 
 * Both drains of the pair are held by cascodes, so that Iref does not follow
 * vdd through the pair's output conductance.

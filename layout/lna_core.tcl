@@ -14,8 +14,8 @@ set cb_w         5.0
 set cb_l         1.0
 set cb_nf        60      ;# each half of the cascode gate bypass
 set choke_l      20.5
-set r1_l         21.66
-set r2_l         40.74
+set r1_l         19.97
+set r2_l         42.43
 set rdiv_l       2.0     ;# divider bypass's series resistor
 set cdiv_column  {16 30} ;# two divider bypass units west of Cret, w l
 set cdiv_band    {30 15.5} ;# one under Cret, east of R1's vdd drop
