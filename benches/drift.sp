@@ -25,6 +25,8 @@ xtank  drain rfout vdd 0                 lna_tank
 xbias  vdd   iref 0                      cgm_bias
 gcouple_lg rfac xinput.xlg.mid drain xtank.xld.mid {coil_coupling*8/(6.283185307*2.44e9*sqrt(lg*ld))}
 gcouple_ld vdd  xtank.xld.mid  rfin  xinput.xlg.mid {coil_coupling*8/(6.283185307*2.44e9*sqrt(lg*ld))}
+gcouple_lg_ls rfac xinput.xlg.mid xinput.coil_deg xinput.xls.mid {coil_coupling_ls*8/(6.283185307*2.44e9*sqrt(lg*ls))}
+gcouple_ls_lg 0    xinput.xls.mid rfin            xinput.xlg.mid {coil_coupling_ls*8/(6.283185307*2.44e9*sqrt(lg*ls))}
 
 * ports, 50 ohm
 vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50

@@ -45,9 +45,9 @@ cwire_tap   rfout vss 20f
 * The drawn core's own wiring comes from its extraction, so only the runs
 * outside it are estimated in the two cells above.
 
-* coils, tuned on the extracted core, and the Lg to Ld coupling k
+* coils, tuned on the extracted core, and the couplings k of Lg to Ld and Ls
 .param lg=5.2n ls=0.55n ld=2n
-.param coil_coupling=0
+.param coil_coupling=0 coil_coupling_ls=0
 
 * The input stage and the tank each have their own ground pin. cgm_bias
 * shares the input's, which also ties the substrate.
@@ -69,5 +69,10 @@ xbias  vdd   iref vss_in                          cgm_bias
 * compares the pair with a K card on the flattened names.
 gcouple_lg rfac xinput.xlg.mid drain xtank.xld.mid {coil_coupling*8/(6.283185307*2.44e9*sqrt(lg*ld))}
 gcouple_ld vdd  xtank.xld.mid  rfin  xinput.xlg.mid {coil_coupling*8/(6.283185307*2.44e9*sqrt(lg*ld))}
+
+* Lg to Ls coupling, built the same way, with the dots at rfin and at the
+* deg end of Ls
+gcouple_lg_ls rfac   xinput.xlg.mid xinput.coil_deg xinput.xls.mid {coil_coupling_ls*8/(6.283185307*2.44e9*sqrt(lg*ls))}
+gcouple_ls_lg vss_in xinput.xls.mid rfin            xinput.xlg.mid {coil_coupling_ls*8/(6.283185307*2.44e9*sqrt(lg*ls))}
 
 .ends lna

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_coil_coupling.py : Lg to Ld coupling against a K card
+# test_coil_coupling.py : coil couplings against a K card
 # ----------------------------------------------------------------------------
 
 import re
@@ -65,7 +65,7 @@ def test_coupling_matches_a_k_card(tmp_path, root, cases):
 def test_zero_coupling_leaves_the_circuit_as_it_was(tmp_path, root, cases):
     lna_text = (root / "circuit" / "lna.spice").read_text()
     removed, count = re.subn(r"(?m)^gcouple_\w+ .*\n", "", lna_text)
-    assert count == 2
+    assert count == 4
     default = run_case(tmp_path, "default", root, cases, lna_text, [])
     without = run_case(tmp_path, "without", root, cases, removed, [])
     assert np.array_equal(default, without)
@@ -77,4 +77,23 @@ def test_coupling_sign_follows_the_dots(tmp_path, root, cases):
     coupled = run_case(tmp_path, "g", root, cases, lna_text, [".param coil_coupling=-0.03"])
     card = run_case(tmp_path, "k", root, cases, lna_text,
                     ["kcheck l.xdut.xinput.xlg.lcoil l.xdut.xtank.xld.lcoil -0.03"])
+    assert np.max(np.abs(coupled - card)) < 1e-9
+
+
+def test_gate_to_degeneration_coupling_matches_a_k_card(tmp_path, root, cases):
+    lna_text = (root / "circuit" / "lna.spice").read_text()
+    coupled = run_case(tmp_path, "g", root, cases, lna_text, [".param coil_coupling_ls=0.05"])
+    card = run_case(tmp_path, "k", root, cases, lna_text,
+                    ["kcheck l.xdut.xinput.xlg.lcoil l.xdut.xinput.xls.lcoil 0.05"])
+    uncoupled = run_case(tmp_path, "none", root, cases, lna_text, [])
+
+    assert np.max(np.abs(coupled - card)) < 1e-9
+    assert np.max(np.abs(coupled - uncoupled)) > 1e-3
+
+
+def test_gate_to_degeneration_sign_follows_the_dots(tmp_path, root, cases):
+    lna_text = (root / "circuit" / "lna.spice").read_text()
+    coupled = run_case(tmp_path, "g", root, cases, lna_text, [".param coil_coupling_ls=-0.03"])
+    card = run_case(tmp_path, "k", root, cases, lna_text,
+                    ["kcheck l.xdut.xinput.xlg.lcoil l.xdut.xinput.xls.lcoil -0.03"])
     assert np.max(np.abs(coupled - card)) < 1e-9

@@ -23,38 +23,54 @@ def table_row(text, *first):
 # Coupling
 # ----------------------------------------------------------------------------
 
-def coupling_values():
+def coupling_values(parameter):
     values = {}
     for offset, corner in enumerate([TYPICAL, FAST]):
         for k in coupling.COUPLINGS:
-            values[(corner, (("coil_coupling", k),))] = {
+            values[(corner, ((parameter, k),))] = {
                 "sparam.s21_db": 14.0 + offset - 30 * k, "sparam.s11_max_db": -12.0 + 20 * k,
                 "sparam.k_min": 7.0 - 100 * k, "sparam.k_min_40g": 20.0 - 200 * k,
                 "sparam.delta_max_40g": 0.99 + k}
     return values
 
 
+def both_couplings():
+    return {parameter: coupling_values(parameter) for parameter, _, _ in coupling.PAIRS}
+
+
+def section(text, heading):
+    start = text.index(heading)
+    end = text.find("\n## ", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
 def test_coupling_sweep_and_corners():
     assert coupling.COUPLINGS == pytest.approx([0.0, 0.01, 0.02, 0.03, 0.04, 0.05])
     assert coupling.CORNERS == [TYPICAL, FAST]
+    assert [parameter for parameter, _, _ in coupling.PAIRS] == ["coil_coupling", "coil_coupling_ls"]
 
 
 def test_coupling_figures_land_in_their_columns():
-    text = coupling.record("", "signoff sim", [TYPICAL, FAST], "extracted", coupling_values())
-    assert table_row(text, FAST, "0.03") == ["14.100", "-11.400", "4", "14", "1.02"]
-    assert table_row(text, TYPICAL, "0") == ["14.000", "-12.000", "7", "20", "0.99"]
+    values = both_couplings()
+    values["coil_coupling_ls"][(FAST, (("coil_coupling_ls", 0.03),))]["sparam.s21_db"] = 9.5
+    text = coupling.record("", ["signoff sim a", "signoff sim b"], [TYPICAL, FAST], "extracted", values)
+    drain, degeneration = section(text, "## 1. Lg to Ld"), section(text, "## 2. Lg to Ls")
+    assert table_row(drain, FAST, "0.03") == ["14.100", "-11.400", "4", "14", "1.02"]
+    assert table_row(drain, TYPICAL, "0") == ["14.000", "-12.000", "7", "20", "0.99"]
+    assert table_row(degeneration, FAST, "0.03") == ["9.500", "-11.400", "4", "14", "1.02"]
     assert "extracted netlist of lna_core at tt_027C_1v80, ff_n40C_1v98" in text
+    assert "`signoff sim a` and `signoff sim b`" in text
 
 
 def test_coupling_missing_figure_or_point_fails():
-    values = coupling_values()
-    del values[(FAST, (("coil_coupling", 0.05),))]["sparam.delta_max_40g"]
+    values = both_couplings()
+    del values["coil_coupling"][(FAST, (("coil_coupling", 0.05),))]["sparam.delta_max_40g"]
     with pytest.raises(RunError, match="no sparam.delta_max_40g"):
-        coupling.record("", "signoff sim", [TYPICAL, FAST], "extracted", values)
-    values = coupling_values()
-    del values[(TYPICAL, (("coil_coupling", 0.02),))]
-    with pytest.raises(RunError, match="coil_coupling=0.02"):
-        coupling.record("", "signoff sim", [TYPICAL, FAST], "extracted", values)
+        coupling.record("", ["signoff sim"], [TYPICAL, FAST], "extracted", values)
+    values = both_couplings()
+    del values["coil_coupling_ls"][(TYPICAL, (("coil_coupling_ls", 0.02),))]
+    with pytest.raises(RunError, match="coil_coupling_ls=0.02"):
+        coupling.record("", ["signoff sim"], [TYPICAL, FAST], "extracted", values)
 
 
 # ----------------------------------------------------------------------------
