@@ -9,7 +9,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from runs.rerun import (BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_LENGTH, BYPASS_RETURN, BYPASS_WIDTH,  # noqa: E402
-                        FINGERS, M2, RunError, bypass_fingers, chosen_corners, core_netlist,
+                        FINGERS, M2, RunError, bypass_fingers, chosen_corners, core_netlist, divider_bypass,
                         gate_resistance, gates_net, rerun_all, rerun_bench, resistance_level, run_folders,
                         run_options, signoff_sim, signoff_values, with_gate_series)
 
@@ -21,6 +21,9 @@ CASES        = [0.0, LOOP, 2 * LOOP]
 # The kick bench is a long transient, so it runs at two corners and one case.
 KICK_CORNERS = ["tt_027C_1v80", "ff_n40C_1v98"]
 KICK_CASE    = 2
+
+# Rdiv, the divider schematic's own figure
+RDIV         = 2.9e3
 
 RECORD       = ROOT / "runs" / "gate_path.md"
 OUT          = ROOT / "build" / "runs_work" / "gate_path"
@@ -35,7 +38,7 @@ SPARAM       = [("s21_db",        "S21 at 2.44 GHz (dB)"),
 
 def with_gate_path(cells, resistance, inductance):
     cells, placed = with_gate_series(cells, M2, resistance, inductance)
-    return cells, placed, bypass_fingers(cells)
+    return cells, placed, bypass_fingers(cells), divider_bypass(cells)
 
 
 def simulate_sparam(folder, case, inductance, resistance):
@@ -75,7 +78,23 @@ def listed(names):
     return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
 
 
-def record(arguments, command, corners, netlist, placed, bypass, signed, resistances, reruns, kicks):
+def divider_text(divider):
+    units = listed(f"{width:g} x {length:g} um" for width, length in divider["units"])
+    found = (f"The divider's own bypass is in the extracted netlist as well, {len(divider['units'])} "
+             f"cap_mim_m3_1 units ({units}) from its tap ({divider['tap']}) to {BYPASS_RETURN}.")
+    if divider["series"] is None:
+        return (found + f" The tap is {M2.gate} itself, so the MIM sits on the cascode gates with no series "
+                "resistor, beside the bypass's dampers.")
+    model, parameters = divider["series"]
+    width = parameters.get("w") or model.rsplit("_", 1)[-1].replace("p", ".")
+    return (found + f" The tap reaches {M2.gate} only through Rdiv, a res_high_po of {float(width):g} x "
+            f"{float(parameters['l']):g} um, about {RDIV / 1e3:g} kohm as the divider's schematic gives it, so "
+            "the damped Cb stays the cascode gates' only RF path. The units and Rdiv are found by their "
+            f"terminals (one plate on {BYPASS_RETURN}, one poly resistor to {M2.gate}), not by net name, and "
+            "each edited copy is checked for them.")
+
+
+def record(arguments, command, corners, netlist, placed, bypass, divider, signed, resistances, reruns, kicks):
     kicked = [corner for corner in KICK_CORNERS if corner in kicks]
     commands = listed(f"`{entry}`" for entry in [command] + [kicks[corner][0] for corner in kicked])
     halves = listed(f"{count} on {gate}" for gate, count in bypass.items())
@@ -100,8 +119,10 @@ def record(arguments, command, corners, netlist, placed, bypass, signed, resista
         f"{BYPASS_FINGERS} of them, none on {M2.gate} or {gates_net(M2)}. The inductance thus lies between "
         f"{M2.gate} and M2's gates, and the bypass's damping resistors sit in the loop with it. M1's gate "
         "is left as extracted.", "",
-        "rgate_m2 is M2's one-contact estimate from section 1 of the gate resistance record, at the "
-        f"corner's poly values. The loop is taken at 0 nH, at its estimate of {nanohenry(LOOP)} nH and "
+        divider_text(divider), "",
+        "rgate_m2 is M2's drawn estimate from section 1 of the gate resistance record (the islands in "
+        "parallel and the vcas plate), at the corner's poly and metal values. The loop is taken at 0 nH, "
+        f"at its estimate of {nanohenry(LOOP)} nH and "
         f"at twice that, {nanohenry(2 * LOOP)} nH.", "",
         "## 2. S-parameters", "",
         "The table gives S21 at 2.44 GHz, and the lowest K and highest abs(Delta) from 0.1 to 10 GHz and "
@@ -156,13 +177,13 @@ def main():
     try:
         chosen = chosen_corners(corners)
         corners = list(chosen)
-        resistances = {corner: gate_resistance(resistance_level(chosen[corner])) for corner in corners}
+        resistances = {corner: gate_resistance(M2, resistance_level(chosen[corner])) for corner in corners}
 
         command = signoff_sim(["sparam"], corners, OUT / "sparam", schematic=options.schematic)
         signed = signoff_values(OUT / "sparam")
         netlist = core_netlist(OUT / "sparam")
         folders = run_folders(OUT / "sparam", "sparam", corners)
-        _, placed, bypass = with_gate_path((folders[corners[0]] / "cells.spice").read_text(), 1.0, LOOP)
+        _, placed, bypass, divider = with_gate_path((folders[corners[0]] / "cells.spice").read_text(), 1.0, LOOP)
 
         # Each kick chain holds one ngspice at a time, so it shares the pool.
         jobs = {}
@@ -179,7 +200,8 @@ def main():
             if kicked != netlist:
                 raise RunError(f"the kick run at {corner} simulated the {kicked} netlist of lna_core, "
                                f"sparam the {netlist}")
-        text = record(arguments, command, corners, netlist, placed, bypass, signed, resistances, results, kicks)
+        text = record(arguments, command, corners, netlist, placed, bypass, divider, signed, resistances, results,
+                      kicks)
     except (RunError, ValueError, OSError) as error:
         sys.exit(f"gate_path: {error}")
     RECORD.write_text(text)

@@ -8,10 +8,12 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from runs.rerun import (BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_RETURN, FINGERS, FINGER_WIDTH, GATE_LENGTH,  # noqa: E402
-                        M1, M2, RunError, bypass_fingers, chosen_corners, core_netlist, gate_resistance,
+from runs.rerun import (BAR_FINGERS, BAR_WIDTH, BYPASS_DAMPING, BYPASS_FINGERS, BYPASS_RETURN, DROPS,  # noqa: E402
+                        FEED_VIA1, FINGERS, FINGER_WIDTH, GATE_LENGTH, HEAD_LENGTH, HEAD_WIDTH, ISLANDS, M1, M2,
+                        NECK_LENGTH, NECK_WIDTH, PLATE_FEEDS, PLATE_VIA1, RunError, TRACK_RUN, VIA2_CUTS, VIA3_CUTS,
+                        bypass_fingers, chosen_corners, core_netlist, finger_terms, gate_resistance, island_path,
                         rerun_all, rerun_bench, resistance_level, run_folders, run_options, signoff_sim,
-                        signoff_values, with_gate_series)
+                        signoff_values, wiring_resistance, with_gate_series)
 
 RECORD  = ROOT / "runs" / "gate_resistance.md"
 OUT     = ROOT / "build" / "runs_work" / "gate_resistance"
@@ -23,62 +25,6 @@ FIGURES = [("nf_db",         "noise",  "NF at 2.44 GHz",          "dB"),
            ("s11_max_db",    "sparam", "S11 over the band",       "dB"),
            ("k_min",         "sparam", "K, 0.1 to 10 GHz",        ""),
            ("k_min_40g",     "sparam", "K, 10 to 40 GHz",         "")]
-
-
-# ----------------------------------------------------------------------------
-# Estimate from the drawing
-# ----------------------------------------------------------------------------
-# Geometry of the kit generator's 1.5/0.15 um, 16-finger island and of the
-# gate wiring that layout/lna_core.tcl adds, measured on one main island of
-# each row in build/layout/lna_core.gds. Measure again after a redraw.
-# Each finger has one poly contact, at one end, and the ends alternate, so
-# each of an island's two metal 1 gate bars takes 8 fingers.
-
-ISLANDS      = 20
-BAR_FINGERS  = 8
-NECK_LENGTH  = 0.11     # um, poly from the diffusion edge to the contact head
-NECK_WIDTH   = 0.15     # um
-HEAD_LENGTH  = 0.08     # um, head poly from the neck to the licon's edge
-HEAD_WIDTH   = 0.33     # um
-VIA1_CUTS    = 23       # a gate bar, metal 1 to metal 2
-VIA2_CUTS    = 2        # a gate bar to the metal 3 tracks over gates 6 and 14
-VIA3_CUTS    = 4        # an M1 island's tracks to the metal 4 rfg bus
-
-# Magic tech file, extraction style ngspice() and its high-end corner, in
-# ohm/sq for poly and ohm a cut for the contacts and vias
-POLY_SHEET   = {"typical": 48.2, "high": 55.8}
-CUT          = {"typical": {"licon": 152.0, "mcon": 9.3,  "via1": 4.5,  "via2": 3.41, "via3": 3.41},
-                "high":    {"licon": 252.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0,  "via3": 8.0}}
-
-assert ISLANDS * 2 * BAR_FINGERS == FINGERS
-
-
-def finger_terms(level):
-    sheet, cut = POLY_SHEET[level], CUT[level]
-    return {"channel": sheet * FINGER_WIDTH / (3 * GATE_LENGTH),
-            "neck":    sheet * NECK_LENGTH / NECK_WIDTH,
-            "head":    sheet * HEAD_LENGTH / HEAD_WIDTH,
-            "licon":   cut["licon"],
-            "mcon":    cut["mcon"]}
-
-
-def bar_resistance(level):
-    return sum(finger_terms(level).values()) / BAR_FINGERS + CUT[level]["via1"] / VIA1_CUTS
-
-
-def drawn_gate_resistance(device, level):
-    # M1's bars both reach the metal 3 tracks and go down to the rfg bus on
-    # metal 4. M2's upper bar is part of the vcas plate, and its lower bar
-    # reaches the plate through the tracks, two via 2 steps.
-    bar, via2 = bar_resistance(level), CUT[level]["via2"] / VIA2_CUTS
-    if device == M1:
-        island = (bar + via2) / 2 + CUT[level]["via3"] / VIA3_CUTS
-    elif device == M2:
-        lower = bar + 2 * via2
-        island = bar * lower / (bar + lower)
-    else:
-        raise ValueError(f"no drawn gate path for {device.name}")
-    return island / ISLANDS
 
 
 def with_gates(cells, resistances):
@@ -117,18 +63,30 @@ def record(arguments, command, corners, levels, netlist, placed, signed, reruns)
         f"alternate, so each of an island's two metal 1 gate bars takes {BAR_FINGERS} fingers. A finger's "
         "gate current crosses the channel (R_poly W_f / (3 L), contacted at one end), the poly neck from the "
         "diffusion edge to the contact head, the head poly up to the licon, the licon and the mcon onto the "
-        f"bar. Each bar joins its metal 2 bar through {VIA1_CUTS} via 1 cuts and the metal 3 tracks over "
-        f"gates 6 and 14 through {VIA2_CUTS} via 2 cuts. M1's tracks go down to the rfg bus on metal 4 through "
-        f"{VIA3_CUTS} via 3 cuts an island. M2's upper bar is part of the vcas plate, which its lower bar "
-        "reaches through the tracks, so two via 2 steps. The metal runs are left out (about 0.1 ohm a bar "
-        "against about 46 ohm).", "",
-        "The geometry was measured on one main island of each row in build/layout/lna_core.gds (`make "
-        "layout`) and is typed into the script, so it must be measured again when the islands or their "
-        "gate wiring are redrawn. The sheet and cut values are "
-        "those of the kit's Magic tech file, extraction style ngspice() for typical and its high-end corner "
-        "for high. Corners with high-resistance poly take the high values, and the others the typical "
-        "ones, because no low values are given.", "",
-        "The terms of one finger and of one bar are listed below.", "",
+        "bar.", "",
+        f"In the third drawing the bars are {BAR_WIDTH:g} um metal 1 alone, and each island has one metal 3 "
+        f"gate track, over gate 6. An M1 bar runs along its metal 1 to the track and rises through "
+        f"{FEED_VIA1} via 1 cut and {VIA2_CUTS} via 2 cut, and the track drops {TRACK_RUN['M1']:g} um to "
+        f"{VIA3_CUTS} via 3 cuts onto the 0.9 um metal 4 rfg bus, which Cc feeds through its {len(DROPS)} "
+        f"drops. M2's upper bar lies under the metal 2 vcas plate and joins it through {PLATE_VIA1} via 1 "
+        f"cuts. Its lower bar climbs the track ({FEED_VIA1} via 1 cut, {VIA2_CUTS} via 2 cut, "
+        f"{TRACK_RUN['M2']:g} um of track and {VIA2_CUTS} via 2 cut again) to the plate. The plate is fed at "
+        f"its {len(PLATE_FEEDS)} ends, the west lane and the east riser, by the two halves of the cascode "
+        "bypass.", "",
+        "The metal shared by many fingers is reduced to one resistance by its dissipation, the sum of R I^2 "
+        "for a unit current, with the current split evenly: over the fingers of a bar for the bar's metal "
+        "1 run, and over the islands' gate tracks for the rfg bus with Cc's drops and for the vcas plate "
+        "with the upper bars under it. Each Cc unit and each half of the bypass feeds an equal share. The "
+        "local interconnect under each mcon, the spreading inside Cc's plates and the bypass's own metal 2 "
+        "bands beyond the lane and the riser are left out.", "",
+        "The geometry was measured on one main island of each row, and for the bus and the plate along "
+        "the whole row, in build/layout/lna_core.gds (`make layout`) with `$PYTHON_EXE "
+        "runs/gate_geometry.py`. It is typed into runs/rerun.py, so it must be measured again when the "
+        "islands or their gate wiring are redrawn. The sheet and cut values are those of the kit's Magic "
+        "tech file, extraction style ngspice() for typical and its high-end corner for high. Corners with "
+        "high-resistance poly take the high values, and the others the typical ones, because no low "
+        "values are given.", "",
+        "The terms of one finger are listed below.", "",
         "| Term | Geometry | Typical (ohm) | High (ohm) |", "|---|---|---|---|"]
     geometry = {"channel": f"{FINGER_WIDTH:g} x {GATE_LENGTH:g} um, contacted at one end",
                 "neck":    f"{NECK_LENGTH:g} um long, {NECK_WIDTH:g} um wide",
@@ -138,23 +96,34 @@ def record(arguments, command, corners, levels, netlist, placed, signed, reruns)
     typical, high = finger_terms("typical"), finger_terms("high")
     for term, text in geometry.items():
         lines.append(f"| {term} | {text} | {typical[term]:.2f} | {high[term]:.2f} |")
+    lines += [f"| finger | sum of the above | {sum(typical.values()):.2f} | {sum(high.values()):.2f} |",
+              "", "The steps of one island's gate path are listed below. Fingers is one bar's "
+              f"{BAR_FINGERS} fingers in parallel.", "",
+              "| Step | M1 typical (ohm) | M1 high (ohm) | M2 typical (ohm) | M2 high (ohm) |",
+              "|---|---|---|---|---|"]
+    paths = {(device.name, level): island_path(device, level) for device in (M1, M2)
+             for level in ("typical", "high")}
+    steps = list(dict.fromkeys(step for steps, _ in paths.values() for step in steps))
+    for step in steps + ["island"]:
+        cells = []
+        for device in (M1, M2):
+            for level in ("typical", "high"):
+                found, island = paths[(device.name, level)]
+                value = island if step == "island" else found.get(step)
+                cells.append("none" if value is None else f"{value:.3f}")
+        lines.append(f"| {step} | " + " | ".join(cells) + " |")
     lines += [
-        f"| finger | sum of the above | {sum(typical.values()):.2f} | {sum(high.values()):.2f} |",
-        f"| via 1 | {VIA1_CUTS} cuts a bar | {CUT['typical']['via1'] / VIA1_CUTS:.3f} | "
-        f"{CUT['high']['via1'] / VIA1_CUTS:.3f} |",
-        f"| bar | {BAR_FINGERS} fingers and its via 1 | {bar_resistance('typical'):.2f} | "
-        f"{bar_resistance('high'):.2f} |",
-        f"| via 2 | {VIA2_CUTS} cuts a bar | {CUT['typical']['via2'] / VIA2_CUTS:.3f} | "
-        f"{CUT['high']['via2'] / VIA2_CUTS:.3f} |",
-        f"| via 3 | {VIA3_CUTS} cuts an M1 island | {CUT['typical']['via3'] / VIA3_CUTS:.3f} | "
-        f"{CUT['high']['via3'] / VIA3_CUTS:.3f} |",
-        "", "The estimate inserted at each corner is given below. The earlier estimate, "
-        "(R_poly W_f / (3 L) + R_contact) / n_f, left out the neck, the head, the mcon and the vias.", "",
-        "| Values | R_g M1 (ohm) | R_g M2 (ohm) | Earlier estimate (ohm) | Corners |", "|---|---|---|---|---|"]
+        "", "The estimate inserted at each corner is given below, the islands in parallel plus the shared "
+        "metal (M1's bus and drops, M2's plate).", "",
+        "| Values | M1 islands (ohm) | M1 bus (ohm) | R_g M1 (ohm) | M2 islands (ohm) | M2 plate (ohm) | "
+        "R_g M2 (ohm) | Corners |", "|---|---|---|---|---|---|---|---|"]
     for level in ("typical", "high"):
         where = ", ".join(corner for corner in corners if levels[corner] == level) or "none run"
-        lines.append(f"| {level} | {drawn_gate_resistance(M1, level):.3f} | {drawn_gate_resistance(M2, level):.3f} | "
-                     f"{gate_resistance(level):.3f} | {where} |")
+        cells = []
+        for device in (M1, M2):
+            cells += [f"{paths[(device.name, level)][1] / ISLANDS:.3f}", f"{wiring_resistance(device, level):.3f}",
+                      f"{gate_resistance(device, level):.3f}"]
+        lines.append(f"| {level} | " + " | ".join(cells) + f" | {where} |")
     lines += [
         "", "## 2. Insertion", "",
         f"One resistor (lumped) is placed between the gate net and the gates of all of a device's "
@@ -167,8 +136,7 @@ def record(arguments, command, corners, levels, netlist, placed, signed, reruns)
         "together, as each edited copy is checked. The wiring capacitance stays on the gate net.", "",
         "## 3. Figures", "",
         "The table gives each figure from signoff sim, from the unedited copy and with R_g in series "
-        "with both devices' gates. NF and S21 are worst at ss_105C_1v62, S11 at ss_n40C_1v62 and K at "
-        "ff_n40C_1v98.", "",
+        "with both devices' gates.", "",
         "| Corner | Figure | Unit | signoff sim | Copy | With R_g | Change |", "|---|---|---|---|---|---|---|"]
     for corner in corners:
         for figure, bench, label, unit in FIGURES:
@@ -201,7 +169,7 @@ def main():
                                 {M1.name: 1.0, M2.name: 1.0})
         jobs = {}
         for corner in corners:
-            resistances = {device.name: drawn_gate_resistance(device, levels[corner]) for device in (M1, M2)}
+            resistances = {device.name: gate_resistance(device, levels[corner]) for device in (M1, M2)}
             for bench in BENCHES:
                 for case, value in (("plain", None), ("gate", resistances)):
                     jobs[(corner, bench, case)] = (folders[bench][corner], case, value, bench)

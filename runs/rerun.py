@@ -276,15 +276,14 @@ def rerun_all(jobs, simulate, workers=JOBS):
 # Gate estimates inside the drawn core
 # ----------------------------------------------------------------------------
 # The kit's nfet_01v8 has no gate resistance and Magic extracts no
-# inductance, so both are placed on a copy of the extracted netlist. Each
-# finger has one poly contact, at one end.
+# inductance, so both are placed on a copy of the extracted netlist.
 
 NFET          = "sky130_fd_pr__nfet_01v8"
+MIM           = "sky130_fd_pr__cap_mim_m3_1"
+POLY_RESISTOR = "sky130_fd_pr__res_high_po"
 FINGER_WIDTH  = 1.5      # um
 GATE_LENGTH   = 0.15     # um
 FINGERS       = 320
-POLY_SHEET    = {"typical": 48.2, "high": 55.8}     # ohm/sq
-POLY_CONTACT  = {"typical": 152.0, "high": 252.0}   # ohm a contact
 
 
 @dataclass(frozen=True)
@@ -317,6 +316,56 @@ BYPASS_RETURN  = "vss_in"
 BYPASS_DAMPING = 25.0    # ohm, both halves together
 
 
+# ----------------------------------------------------------------------------
+# Drawn gate path
+# ----------------------------------------------------------------------------
+# Third drawing, measured on build/layout/lna_core.gds by
+# runs/gate_geometry.py. Measure again after a redraw. x runs along the
+# rows, in um from the cell's origin, and offsets are from an island's gate
+# track (gate 6).
+
+ISLANDS        = 20
+BAR_FINGERS    = 8
+NECK_LENGTH    = 0.11     # um, poly from the diffusion edge to the contact head
+NECK_WIDTH     = 0.15
+HEAD_LENGTH    = 0.08     # um, head poly from the neck to the licon's edge
+HEAD_WIDTH     = 0.33
+BAR_WIDTH      = 0.26     # um, metal 1 gate bar
+BAR_SPAN       = (-3.08, 4.52)
+LOWER_CONTACTS = [0.96 * n - 2.88 for n in range(BAR_FINGERS)]   # even fingers
+UPPER_CONTACTS = [0.96 * n - 2.40 for n in range(BAR_FINGERS)]   # odd fingers
+FEED_VIA1      = 1        # cuts under the gate track, a bar
+PLATE_VIA1     = 23       # M2's upper bar into the vcas plate
+VIA2_CUTS      = 1        # a bar to its track, and M2's track to the plate
+VIA3_CUTS      = 2        # an M1 track to the rfg bus
+TRACK_WIDTH    = 0.4      # um, metal 3
+TRACK_RUN      = {"M1": 0.625, "M2": 2.05}   # um of track in a bar's path
+TRACKS         = ([16.305 + 9.35 * k for k in range(10)]
+                  + [119.155 + 9.35 * k for k in range(10)])
+
+# rfg: 0.9 um metal 4 bus, fed by Cc's three drops (3 um, then 1 um wide)
+BUS            = [(12.85, 208.2, 0.9)]
+DROPS          = [49.76, 81.82, 136.64]
+DROP_SQUARES   = 0.595 / 3.0 + 8.15 / 1.0
+
+# vcas: metal 2 plate over M2's row, wider under Cb and over Mr2's bridge,
+# fed at its west lane and east riser by the bypass's two damped halves
+PLATE          = [(1.2, 13.225, 0.725), (13.225, 17.295, 0.3), (17.295, 96.365, 1.125),
+                  (96.365, 104.2, 0.3), (104.2, 104.975, 1.525), (104.975, 116.075, 1.085),
+                  (116.075, 116.85, 1.525), (116.85, 124.685, 0.3), (124.685, 203.755, 1.125),
+                  (203.755, 217.015, 0.3)]
+PLATE_FEEDS    = [(1.2, 5.1 / 0.8), (217.015, 5.525 / 0.8)]   # x, squares of lane or riser
+
+# Magic tech file, extraction style ngspice() and its high-end corner, in
+# ohm/sq and ohm a cut
+SHEET = {"typical": {"poly": 48.2, "metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047},
+         "high":    {"poly": 55.8, "metal1": 0.145, "metal2": 0.145, "metal3": 0.056, "metal4": 0.056}}
+CUT   = {"typical": {"licon": 152.0, "mcon": 9.3,  "via1": 4.5,  "via2": 3.41, "via3": 3.41},
+         "high":    {"licon": 252.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0,  "via3": 8.0}}
+
+assert ISLANDS * 2 * BAR_FINGERS == FINGERS and len(TRACKS) == ISLANDS
+
+
 def resistance_level(corner):
     # Only the high corner's poly and contact values are given, so the low
     # resistance corners keep the typical ones.
@@ -327,8 +376,98 @@ def gates_net(device):
     return f"{device.name.lower()}_gates"
 
 
-def gate_resistance(level):
-    return (POLY_SHEET[level] * FINGER_WIDTH / (3 * GATE_LENGTH) + POLY_CONTACT[level]) / FINGERS
+def finger_terms(level):
+    sheet, cut = SHEET[level]["poly"], CUT[level]
+    return {"channel": sheet * FINGER_WIDTH / (3 * GATE_LENGTH),
+            "neck":    sheet * NECK_LENGTH / NECK_WIDTH,
+            "head":    sheet * HEAD_LENGTH / HEAD_WIDTH,
+            "licon":   cut["licon"],
+            "mcon":    cut["mcon"]}
+
+
+def squares(pieces, start, end):
+    # Overlapping pieces (x1, x2, width) add their widths.
+    low, high = sorted((start, end))
+    edges = sorted({low, high} | {x for piece in pieces for x in piece[:2] if low < x < high})
+    total = 0.0
+    for left, right in zip(edges, edges[1:]):
+        middle = (left + right) / 2
+        width = sum(piece[2] for piece in pieces if piece[0] <= middle <= piece[1])
+        if width <= 0:
+            raise ValueError(f"no metal between {left:g} and {right:g} um")
+        total += (right - left) / width
+    return total
+
+
+def line_resistance(pieces, sheet, injections):
+    # Resistance of a strip that takes and gives current at points along it,
+    # by its dissipation: sum of R I^2 for a unit current in. Along a strip
+    # the current between two points is the sum of all injections on one side.
+    points = sorted(injections)
+    fed = sum(current for _, current in points if current > 0)
+    if not math.isclose(sum(current for _, current in points), 0.0, abs_tol=1e-9) or fed <= 0:
+        raise ValueError("the currents into a strip must balance")
+    power, flowing = 0.0, 0.0
+    for (left, current), (right, _) in zip(points, points[1:]):
+        flowing += current
+        if right > left:
+            power += sheet * squares(pieces, left, right) * flowing ** 2
+    return power / fed ** 2
+
+
+def bar_run(level, contacts):
+    # a metal 1 bar fed at its gate track, each finger taking an equal share
+    share = 1.0 / len(contacts)
+    return line_resistance([(*BAR_SPAN, BAR_WIDTH)], SHEET[level]["metal1"],
+                           [(0.0, 1.0)] + [(x, -share) for x in contacts])
+
+
+def island_path(device, level):
+    # named steps of one island's gate path, in ohm, and the island's total
+    cut, sheet = CUT[level], SHEET[level]
+    fingers = sum(finger_terms(level).values()) / BAR_FINGERS
+    via1, via2 = cut["via1"] / FEED_VIA1, cut["via2"] / VIA2_CUTS
+    track = sheet["metal3"] * TRACK_RUN[device.name] / TRACK_WIDTH
+    if device == M1:
+        steps = {"fingers": fingers, "lower bar run": bar_run(level, LOWER_CONTACTS),
+                 "upper bar run": bar_run(level, UPPER_CONTACTS), "via 1": via1, "via 2": via2,
+                 "track": track, "via 3": cut["via3"] / VIA3_CUTS}
+        lower = fingers + steps["lower bar run"] + via1 + via2 + track
+        upper = fingers + steps["upper bar run"] + via1 + via2 + track
+        island = lower * upper / (lower + upper) + steps["via 3"]
+    elif device == M2:
+        # The upper bar lies under the vcas plate with a via 1 every 0.33 um,
+        # so it has no run of its own; the lower bar climbs the track.
+        steps = {"fingers": fingers, "lower bar run": bar_run(level, LOWER_CONTACTS), "via 1": via1,
+                 "via 2": via2, "track": track, "upper bar via 1": cut["via1"] / PLATE_VIA1}
+        lower = fingers + steps["lower bar run"] + via1 + 2 * via2 + track
+        upper = fingers + steps["upper bar via 1"]
+        island = lower * upper / (lower + upper)
+    else:
+        raise ValueError(f"no drawn gate path for {device.name}")
+    return steps, island
+
+
+def wiring_resistance(device, level):
+    # the shared metal from the gate's feeds to the islands' gate tracks
+    sinks = [(x, -1.0 / ISLANDS) for x in TRACKS]
+    if device == M1:
+        sheet = SHEET[level]["metal4"]
+        feeds = [(x, 1.0 / len(DROPS)) for x in DROPS]
+        leads = len(DROPS) * sheet * DROP_SQUARES / len(DROPS) ** 2
+        return line_resistance(BUS, sheet, feeds + sinks) + leads
+    if device == M2:
+        sheet = SHEET[level]["metal2"]
+        bars = [(x + BAR_SPAN[0], x + BAR_SPAN[1], BAR_WIDTH * SHEET[level]["metal2"] / SHEET[level]["metal1"])
+                for x in TRACKS]
+        feeds = [(x, 1.0 / len(PLATE_FEEDS)) for x, _ in PLATE_FEEDS]
+        leads = sum(sheet * lead for _, lead in PLATE_FEEDS) / len(PLATE_FEEDS) ** 2
+        return line_resistance(PLATE + bars, sheet, feeds + sinks) + leads
+    raise ValueError(f"no drawn gate path for {device.name}")
+
+
+def gate_resistance(device, level):
+    return island_path(device, level)[1] / ISLANDS + wiring_resistance(device, level)
 
 
 def subcircuits(lines):
@@ -397,6 +536,40 @@ def bypass_fingers(cells, expected=BYPASS_FINGERS):
     for finger in found:
         gates[finger.gate] = gates.get(finger.gate, 0) + finger.count
     return {gate: round(count) for gate, count in sorted(gates.items())}
+
+
+def divider_bypass(cells, gate=M2.gate):
+    # The divider's MIM units (one plate on vss_in) are found by structure:
+    # each must reach the cascode gate through one poly resistor, Rdiv, or
+    # sit on it directly, which the record must then say.
+    lines = re.sub(r"\n[ \t]*\+", " ", cells).split("\n")
+    units, resistors = [], []
+    for subckt, start, end in subcircuits(lines):
+        for index in range(start + 1, end):
+            fields = lines[index].split()
+            if len(fields) < 4 or fields[0][0] not in "xX":
+                continue
+            models = [field for field in fields[1:] if "=" not in field]
+            nets, model = [net.lower() for net in models[:-1]], models[-1].lower()
+            parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            if model == MIM and len(nets) == 2 and BYPASS_RETURN in nets and set(nets) != {BYPASS_RETURN}:
+                other = nets[1] if nets[0] == BYPASS_RETURN else nets[0]
+                units.append((subckt, other, parameters))
+            elif model.startswith(POLY_RESISTOR) and len(nets) == 3 and gate in nets[:2]:
+                resistors.append((subckt, nets[1] if nets[0] == gate else nets[0], model, parameters))
+    if not units:
+        raise ValueError(f"no {MIM} with a plate on {BYPASS_RETURN} was found")
+    taps = {(subckt, net) for subckt, net, _ in units}
+    if len(taps) != 1:
+        raise ValueError(f"the {MIM} units on {BYPASS_RETURN} lie on several nets: "
+                         f"{', '.join(net for _, net in sorted(taps))}")
+    subckt, tap = taps.pop()
+    series = [(model, parameters) for place, net, model, parameters in resistors if (place, net) == (subckt, tap)]
+    if tap != gate and len(series) != 1:
+        raise ValueError(f"the divider's tap {tap} reaches {gate} through {len(series)} poly resistors, "
+                         "where one is drawn")
+    return {"tap": tap, "units": [(float(parameters["w"]), float(parameters["l"])) for _, _, parameters in units],
+            "series": series[0] if tap != gate else None}
 
 
 def with_gate_series(cells, device, resistance, inductance=0.0, fingers=FINGERS):

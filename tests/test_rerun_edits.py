@@ -6,8 +6,9 @@ import re
 
 import pytest
 
-from runs.rerun import (M1, M2, RunError, bypass_fingers, core_netlist, gate_resistance, post_figures,
-                        resistance_level, signoff_values, with_gate_series)
+from runs.rerun import (ISLANDS, M1, M2, RunError, bypass_fingers, core_netlist, divider_bypass, gate_resistance,
+                        island_path, line_resistance, post_figures, resistance_level, signoff_values,
+                        wiring_resistance, with_gate_series)
 
 
 HALF_A = "net_125_665_44_21"
@@ -34,10 +35,61 @@ def full_core(cases):
 # Estimate
 # ----------------------------------------------------------------------------
 
-def test_gate_resistance_by_hand():
-    # (48.2 x 1.5 / 0.45 + 152) / 320 and (55.8 x 1.5 / 0.45 + 252) / 320
-    assert gate_resistance("typical") == pytest.approx(0.977083, rel=1e-5)
-    assert gate_resistance("high") == pytest.approx(1.36875, rel=1e-5)
+def test_island_paths_by_hand():
+    # finger 48.2 (1.5 / 0.45 + 0.11 / 0.15 + 0.08 / 0.33) + 152 + 9.3 = 369.00, a bar's 8 in parallel 46.125.
+    # Lower bar run, feed at the track, contacts 0.96 apart from -2.88 to 3.84:
+    # 0.125 / 0.26 x 0.96 (9 + 4 + 1 + 16 + 9 + 4 + 1) / 64 = 0.3173.
+    # Upper bar run, contacts from -2.40 to 4.32:
+    # 0.125 / 0.26 (0.48 (9 + 25) + 0.96 (4 + 1 + 16 + 9 + 4 + 1)) / 64 = 0.375.
+    steps, _ = island_path(M1, "typical")
+    assert steps["fingers"] == pytest.approx(46.1248, abs=1e-4)
+    assert steps["lower bar run"] == pytest.approx(0.31731, abs=1e-5)
+    assert steps["upper bar run"] == pytest.approx(0.375, abs=1e-6)
+
+    # M1: (46.125 + 0.3173 + 4.5 + 3.41 + 0.047 x 0.625 / 0.4) parallel with
+    # (46.125 + 0.375 + 4.5 + 3.41 + 0.0734), plus 3.41 / 2
+    lower = 46.12477 + 0.31731 + 4.5 + 3.41 + 0.0734375
+    upper = 46.12477 + 0.375 + 4.5 + 3.41 + 0.0734375
+    assert island_path(M1, "typical")[1] == pytest.approx(lower * upper / (lower + upper) + 1.705, abs=1e-4)
+
+    # M2: the lower bar climbs the track, 4.5 + 2 x 3.41 + 0.047 x 2.05 / 0.4, and
+    # the upper bar joins the plate through 23 via 1 cuts
+    lower = 46.12477 + 0.31731 + 4.5 + 6.82 + 0.2408750
+    upper = 46.12477 + 4.5 / 23
+    assert island_path(M2, "typical")[1] == pytest.approx(lower * upper / (lower + upper), abs=1e-4)
+
+
+def test_strip_resistance_by_hand():
+    # 10 squares end to end, then fed in the middle to both ends: 2 x 5 x 0.5^2
+    assert line_resistance([(0, 10, 1)], 1.0, [(0, 1), (10, -1)]) == pytest.approx(10.0)
+    assert line_resistance([(0, 10, 1)], 1.0, [(5, 1), (0, -0.5), (10, -0.5)]) == pytest.approx(2.5)
+
+    # evenly loaded strip fed at one end tends to a third of its resistance
+    sinks = [((index + 0.5) / 100, -0.01) for index in range(100)]
+    assert line_resistance([(0, 1, 0.5)], 1.0, [(0, 1)] + sinks) == pytest.approx(2 / 3, rel=1e-3)
+
+    # a metal 1 bar over part of the strip adds its width there
+    assert line_resistance([(0, 10, 1), (0, 5, 1)], 1.0, [(0, 1), (10, -1)]) == pytest.approx(7.5)
+
+
+def test_strip_faults_fail():
+    with pytest.raises(ValueError, match="balance"):
+        line_resistance([(0, 10, 1)], 1.0, [(0, 1), (10, -0.5)])
+    with pytest.raises(ValueError, match="no metal between 4 and 6"):
+        line_resistance([(0, 4, 1), (6, 10, 1)], 1.0, [(0, 1), (10, -1)])
+
+
+def test_gate_resistance_is_islands_and_wiring():
+    for device in (M1, M2):
+        for level in ("typical", "high"):
+            expected = island_path(device, level)[1] / ISLANDS + wiring_resistance(device, level)
+            assert gate_resistance(device, level) == pytest.approx(expected)
+
+    # Cc's three drops alone: 3 x 0.047 x (0.595 / 3 + 8.15) / 9
+    assert wiring_resistance(M1, "typical") > 0.047 * (0.595 / 3 + 8.15) / 3
+    assert gate_resistance(M1, "typical") == pytest.approx(1.8876, abs=1e-4)
+    assert gate_resistance(M2, "typical") == pytest.approx(4.8727, abs=1e-4)
+    assert gate_resistance(M2, "high") > gate_resistance(M2, "typical")
 
 
 def test_only_the_high_corner_takes_high_values():
@@ -185,6 +237,45 @@ def test_bypass_finger_of_another_size_fails(cases):
     narrow = text.replace("w=5 l=1\nX10", "w=2.5 l=1\nX10")
     with pytest.raises(ValueError, match="bypass finger is 2.5 x 1 um"):
         bypass_fingers(narrow, expected=2)
+
+
+# ----------------------------------------------------------------------------
+# Divider bypass
+# ----------------------------------------------------------------------------
+
+DIVIDER = """.subckt lna_core vdd vss_in
+X1 xcascode_vdiv vss_in sky130_fd_pr__cap_mim_m3_1 l=30 w=16
+X2 vss_in xcascode_vdiv sky130_fd_pr__cap_mim_m3_1 l=15.5 w=30
+X3 vcas xcascode_vdiv vss_in sky130_fd_pr__res_high_po_0p35 l=2
+X4 xcascode_vdiv vdd vss_in sky130_fd_pr__res_high_po_0p35 l=19.97
+X5 net_1 vcas vss_in sky130_fd_pr__res_high_po_5p73 l=0.51
+X6 drain tap sky130_fd_pr__cap_mim_m3_1 l=22.45 w=22.45
+.ends lna_core
+"""
+
+
+def test_divider_bypass_is_found_by_its_terminals():
+    found = divider_bypass(DIVIDER)
+    assert found["tap"] == "xcascode_vdiv" and found["units"] == [(16.0, 30.0), (30.0, 15.5)]
+    assert found["series"] == ("sky130_fd_pr__res_high_po_0p35", {"l": "2"})
+    renamed = DIVIDER.replace("xcascode_vdiv", "net_3_1_9_7")
+    assert divider_bypass(renamed)["tap"] == "net_3_1_9_7"
+
+
+def test_divider_bypass_on_vcas_is_reported():
+    shorted = DIVIDER.replace("X3 vcas xcascode_vdiv", "X3 vcas vcas").replace("xcascode_vdiv", "vcas")
+    found = divider_bypass(shorted)
+    assert found["tap"] == "vcas" and found["series"] is None
+
+
+def test_divider_bypass_faults_fail():
+    with pytest.raises(ValueError, match="no sky130_fd_pr__cap_mim_m3_1 with a plate on vss_in"):
+        divider_bypass(DIVIDER.replace("vss_in sky130_fd_pr__cap", "vdd sky130_fd_pr__cap").replace(
+            "X2 vss_in", "X2 vdd"))
+    with pytest.raises(ValueError, match="several nets"):
+        divider_bypass(DIVIDER.replace("X2 vss_in xcascode_vdiv", "X2 vss_in other"))
+    with pytest.raises(ValueError, match="through 0 poly resistors"):
+        divider_bypass(DIVIDER.replace("X3 vcas xcascode_vdiv", "X3 vdd xcascode_vdiv"))
 
 
 # ----------------------------------------------------------------------------

@@ -82,8 +82,10 @@ def test_gate_resistance_record_states_the_estimate_and_the_change():
     levels, signed, reruns = gate_resistance_inputs()
     placed = ["320 device lines in lna_core", "320 device lines in lna_core"]
     text = gate_resistance.record("", "signoff sim", [TYPICAL, HOT], levels, "extracted", placed, signed, reruns)
-    assert table_row(text, "typical") == ["1.243", "1.199", "0.977", TYPICAL]
-    assert table_row(text, "high") == ["1.827", "1.721", "1.369", HOT]
+    assert table_row(text, "typical") == ["1.447", "0.441", "1.888", "1.288", "3.585", "4.873", TYPICAL]
+    assert table_row(text, "high") == ["2.398", "0.525", "2.923", "1.940", "4.159", "6.099", HOT]
+    assert table_row(text, "island") == ["28.932", "47.960", "25.754", "38.801"]
+    assert table_row(text, "via 3") == ["1.705", "4.000", "none", "none"]
     assert table_row(text, "neck") == ["0.11 um long, 0.15 um wide", "35.35", "40.92"]
     assert table_row(text, "finger") == ["sum of the above", "369.00", "515.45"]
     assert table_row(text, HOT, "NF at 2.44 GHz") == ["dB", "2.500", "2.500", "2.620", "+0.120"]
@@ -103,17 +105,6 @@ def test_gate_resistance_missing_figure_fails():
         gate_resistance.record("", "signoff sim", [TYPICAL, HOT], levels, "extracted", ["", ""], signed, reruns)
 
 
-def test_drawn_gate_resistance_by_hand():
-    # finger 48.2 (1.5 / 0.45 + 0.11 / 0.15 + 0.08 / 0.33) + 152 + 9.3 = 369.00,
-    # bar 369.00 / 8 + 4.5 / 23 = 46.320, M1 ((46.320 + 3.41 / 2) / 2 + 3.41 / 4) / 20
-    # and M2 (46.320 parallel with 46.320 + 3.41) / 20
-    assert gate_resistance.bar_resistance("typical") == pytest.approx(46.3204, abs=1e-4)
-    assert gate_resistance.drawn_gate_resistance(M1, "typical") == pytest.approx(1.24326, abs=1e-5)
-    assert gate_resistance.drawn_gate_resistance(M2, "typical") == pytest.approx(1.19912, abs=1e-5)
-    assert gate_resistance.drawn_gate_resistance(M1, "high") == pytest.approx(1.82708, abs=1e-5)
-    assert gate_resistance.drawn_gate_resistance(M2, "high") == pytest.approx(1.72129, abs=1e-5)
-
-
 # ----------------------------------------------------------------------------
 # Gate path
 # ----------------------------------------------------------------------------
@@ -122,6 +113,10 @@ def test_gate_path_cases():
     assert gate_path.CASES == pytest.approx([0.0, 0.1e-9, 0.2e-9])
     assert gate_path.CASES[gate_path.KICK_CASE] == pytest.approx(2 * gate_path.LOOP)
     assert gate_path.KICK_CORNERS == [TYPICAL, FAST]
+
+
+DIVIDER = {"tap": "xcascode_vdiv", "units": [(16.0, 30.0), (16.0, 30.0), (30.0, 15.5)],
+           "series": ("sky130_fd_pr__res_high_po_0p35", {"l": "2"})}
 
 
 def gate_path_inputs():
@@ -136,7 +131,7 @@ def gate_path_inputs():
 def gate_path_record(reruns, signed, kicks, corners=(TYPICAL, FAST)):
     bypass = {"net_125_665_44_21": 60, "net_7_575_44_43": 60}
     return gate_path.record("", "signoff sim sparam", list(corners), "extracted", "320 device lines in lna_core",
-                            bypass, signed, {TYPICAL: 0.977, FAST: 0.977}, reruns, kicks)
+                            bypass, DIVIDER, signed, {TYPICAL: 4.873, FAST: 4.873}, reruns, kicks)
 
 
 def test_gate_path_record_with_kick():
@@ -145,16 +140,28 @@ def test_gate_path_record_with_kick():
              FAST: ("signoff sim kick ff", "extracted", 0.0021, 0.0043)}
     text = gate_path_record(reruns, signed, kicks)
     sparam, kick_part = text.split("## 3. Kick")
-    assert table_row(sparam, TYPICAL, "0.1", "0.977") == ["14.1", "9", "0.994", "10", "0.997"]
-    assert table_row(sparam, FAST, "0.2", "0.977") == ["14.1", "9", "0.994", "-1", "0.997"]
+    assert table_row(sparam, TYPICAL, "0.1", "4.873") == ["14.1", "9", "0.994", "10", "0.997"]
+    assert table_row(sparam, FAST, "0.2", "4.873") == ["14.1", "9", "0.994", "-1", "0.997"]
     assert table_row(sparam, TYPICAL, "signoff sim", "none")[3] == "20"
     assert table_row(sparam, "0.2") == ["-1", FAST]
     assert table_row(kick_part, FAST, "signoff sim", "none") == ["0.0021"]
-    assert table_row(kick_part, TYPICAL, "0.2", "0.977") == ["0.0034"]
+    assert table_row(kick_part, TYPICAL, "0.2", "4.873") == ["0.0034"]
     assert "`signoff sim sparam`, `signoff sim kick tt` and `signoff sim kick ff`" in text
     assert "between vcas and M2's gates" in text and "about 25 ohm" in text
     assert "(60 on net_125_665_44_21 and 60 on net_7_575_44_43)" in text
     assert "Kick was not run with 0 and 0.1 nH." in text
+    assert "at its estimate of 0.1 nH and at twice that, 0.2 nH." in text
+    assert "3 cap_mim_m3_1 units (16 x 30 um, 16 x 30 um and 30 x 15.5 um) from its tap (xcascode_vdiv)" in text
+    assert "only through Rdiv, a res_high_po of 0.35 x 2 um, about 2.9 kohm" in text
+
+
+def test_gate_path_record_with_the_divider_on_vcas():
+    signed, reruns = gate_path_inputs()
+    bypass = {"net_125_665_44_21": 60, "net_7_575_44_43": 60}
+    direct = dict(DIVIDER, tap="vcas", series=None)
+    text = gate_path.record("", "signoff sim sparam", [TYPICAL, FAST], "extracted", "320 device lines in lna_core",
+                            bypass, direct, signed, {TYPICAL: 4.873, FAST: 4.873}, reruns, {})
+    assert "The tap is vcas itself, so the MIM sits on the cascode gates with no series resistor" in text
 
 
 def test_gate_path_record_without_kick():

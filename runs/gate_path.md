@@ -8,7 +8,9 @@ The cascode bypass Cb is 120 MOS-capacitor fingers of 5 x 1 um with drain and so
 
 M2's 320 fingers are those with the gate on vcas and the net drain on their drain or source (320 device lines in lna_core). Their gates move to a net m2_gates, reached from vcas through lgate_m2 and rgate_m2 in series, or through rgate_m2 alone in the 0 nH case. The bypass's fingers keep their own gate nets (60 on net_125_665_44_21 and 60 on net_7_575_44_43), and each edited copy is checked for all 120 of them, none on vcas or m2_gates. The inductance thus lies between vcas and M2's gates, and the bypass's damping resistors sit in the loop with it. M1's gate is left as extracted.
 
-rgate_m2 is M2's one-contact estimate from section 1 of the gate resistance record, at the corner's poly values. The loop is taken at 0 nH, at its estimate of 0.1 nH and at twice that, 0.2 nH.
+The divider's own bypass is in the extracted netlist as well, 3 cap_mim_m3_1 units (16 x 30 um, 16 x 30 um and 30 x 15.5 um) from its tap (xcascode_vdiv) to vss_in. The tap reaches vcas only through Rdiv, a res_high_po of 0.35 x 2 um, about 2.9 kohm as the divider's schematic gives it, so the damped Cb stays the cascode gates' only RF path. The units and Rdiv are found by their terminals (one plate on vss_in, one poly resistor to vcas), not by net name, and each edited copy is checked for them.
+
+rgate_m2 is M2's drawn estimate from section 1 of the gate resistance record (the islands in parallel and the vcas plate), at the corner's poly and metal values. The loop is taken at 0 nH, at its estimate of 0.1 nH and at twice that, 0.2 nH.
 
 ## 2. S-parameters
 
@@ -16,30 +18,30 @@ The table gives S21 at 2.44 GHz, and the lowest K and highest abs(Delta) from 0.
 
 | Corner | L (nH) | R (ohm) | S21 at 2.44 GHz (dB) | K, 0.1 to 10 GHz | abs(Delta), 0.1 to 10 GHz | K, 10 to 40 GHz | abs(Delta), 10 to 40 GHz |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | signoff sim | none | 12.05 | 4.073 | 0.9941 | 6.859 | 0.9981 |
-| tt_027C_1v80 | 0 | 0.977 | 12.05 | 4.013 | 0.9941 | 6.784 | 0.9981 |
-| tt_027C_1v80 | 0.1 | 0.977 | 12.09 | 3.975 | 0.9941 | 6.046 | 0.9976 |
-| tt_027C_1v80 | 0.2 | 0.977 | 12.12 | 3.916 | 0.9941 | 5.079 | 0.998 |
-| ss_105C_1v62 | signoff sim | none | 10.36 | 5.061 | 0.994 | 9.743 | 0.9984 |
-| ss_105C_1v62 | 0 | 1.369 | 10.36 | 4.968 | 0.994 | 9.666 | 0.9984 |
-| ss_105C_1v62 | 0.1 | 1.369 | 10.39 | 4.923 | 0.994 | 8.735 | 0.9981 |
-| ss_105C_1v62 | 0.2 | 1.369 | 10.42 | 4.859 | 0.994 | 7.575 | 0.9984 |
-| ss_n40C_1v62 | signoff sim | none | 10.51 | 5.103 | 0.9938 | 9.281 | 0.9984 |
-| ss_n40C_1v62 | 0 | 1.369 | 10.51 | 5.005 | 0.9938 | 9.199 | 0.9984 |
-| ss_n40C_1v62 | 0.1 | 1.369 | 10.54 | 4.954 | 0.9938 | 8.286 | 0.9982 |
-| ss_n40C_1v62 | 0.2 | 1.369 | 10.57 | 4.88 | 0.9938 | 7.143 | 0.9984 |
-| ff_n40C_1v98 | signoff sim | none | 13.14 | 3.233 | 0.994 | 4.943 | 0.9976 |
-| ff_n40C_1v98 | 0 | 0.977 | 13.15 | 3.18 | 0.994 | 4.858 | 0.9976 |
-| ff_n40C_1v98 | 0.1 | 0.977 | 13.19 | 3.146 | 0.994 | 4.313 | 0.9969 |
-| ff_n40C_1v98 | 0.2 | 0.977 | 13.23 | 3.089 | 0.994 | 3.545 | 0.9974 |
+| tt_027C_1v80 | signoff sim | none | 13.33 | 3.85 | 0.9941 | 6.374 | 0.998 |
+| tt_027C_1v80 | 0 | 4.873 | 13.35 | 3.566 | 0.9941 | 6.03 | 0.998 |
+| tt_027C_1v80 | 0.1 | 4.873 | 13.38 | 3.516 | 0.9941 | 5.372 | 0.9976 |
+| tt_027C_1v80 | 0.2 | 4.873 | 13.42 | 3.443 | 0.9941 | 4.546 | 0.9979 |
+| ss_105C_1v62 | signoff sim | none | 11.74 | 4.773 | 0.994 | 8.87 | 0.9984 |
+| ss_105C_1v62 | 0 | 6.099 | 11.74 | 4.38 | 0.9941 | 8.564 | 0.9984 |
+| ss_105C_1v62 | 0.1 | 6.099 | 11.77 | 4.318 | 0.9941 | 7.755 | 0.9982 |
+| ss_105C_1v62 | 0.2 | 6.099 | 11.8 | 4.232 | 0.9941 | 6.792 | 0.9983 |
+| ss_n40C_1v62 | signoff sim | none | 11.92 | 4.81 | 0.9938 | 8.479 | 0.9984 |
+| ss_n40C_1v62 | 0 | 6.099 | 11.92 | 4.4 | 0.9938 | 8.151 | 0.9983 |
+| ss_n40C_1v62 | 0.1 | 6.099 | 11.95 | 4.332 | 0.9938 | 7.358 | 0.9981 |
+| ss_n40C_1v62 | 0.2 | 6.099 | 11.98 | 4.237 | 0.9938 | 6.411 | 0.9983 |
+| ff_n40C_1v98 | signoff sim | none | 14.34 | 3.071 | 0.994 | 4.731 | 0.9976 |
+| ff_n40C_1v98 | 0 | 4.873 | 14.38 | 2.826 | 0.994 | 4.353 | 0.9975 |
+| ff_n40C_1v98 | 0.1 | 4.873 | 14.41 | 2.78 | 0.994 | 3.858 | 0.9969 |
+| ff_n40C_1v98 | 0.2 | 4.873 | 14.45 | 2.713 | 0.994 | 3.199 | 0.9973 |
 
 The lowest K from 10 to 40 GHz over these corners is given below for each loop.
 
 | L (nH) | K, 10 to 40 GHz | Corner |
 |---|---|---|
-| 0 | 4.858 | ff_n40C_1v98 |
-| 0.1 | 4.313 | ff_n40C_1v98 |
-| 0.2 | 3.545 | ff_n40C_1v98 |
+| 0 | 4.353 | ff_n40C_1v98 |
+| 0.1 | 3.858 | ff_n40C_1v98 |
+| 0.2 | 3.199 | ff_n40C_1v98 |
 
 ## 3. Kick
 
@@ -47,7 +49,7 @@ The kick bench is a 42 ns transient, so it ran at tt_027C_1v80 and ff_n40C_1v98 
 
 | Corner | L (nH) | R (ohm) | kick_ratio |
 |---|---|---|---|
-| tt_027C_1v80 | signoff sim | none | 0.0001057 |
-| tt_027C_1v80 | 0.2 | 0.977 | 0.0001052 |
-| ff_n40C_1v98 | signoff sim | none | 0.000118 |
-| ff_n40C_1v98 | 0.2 | 0.977 | 0.0001174 |
+| tt_027C_1v80 | signoff sim | none | 0.0001047 |
+| tt_027C_1v80 | 0.2 | 4.873 | 0.0001047 |
+| ff_n40C_1v98 | signoff sim | none | 0.0001185 |
+| ff_n40C_1v98 | 0.2 | 4.873 | 0.0001178 |

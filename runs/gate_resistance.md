@@ -6,11 +6,15 @@ The kit's nfet_01v8 model has no gate resistance, so an estimate is placed in a 
 
 ## 1. Estimate
 
-M1 and M2 are each 20 islands of the kit generator's 1.5/0.15 um, 16-finger device. Each finger has one poly contact, at one end, and the ends alternate, so each of an island's two metal 1 gate bars takes 8 fingers. A finger's gate current crosses the channel (R_poly W_f / (3 L), contacted at one end), the poly neck from the diffusion edge to the contact head, the head poly up to the licon, the licon and the mcon onto the bar. Each bar joins its metal 2 bar through 23 via 1 cuts and the metal 3 tracks over gates 6 and 14 through 2 via 2 cuts. M1's tracks go down to the rfg bus on metal 4 through 4 via 3 cuts an island. M2's upper bar is part of the vcas plate, which its lower bar reaches through the tracks, so two via 2 steps. The metal runs are left out (about 0.1 ohm a bar against about 46 ohm).
+M1 and M2 are each 20 islands of the kit generator's 1.5/0.15 um, 16-finger device. Each finger has one poly contact, at one end, and the ends alternate, so each of an island's two metal 1 gate bars takes 8 fingers. A finger's gate current crosses the channel (R_poly W_f / (3 L), contacted at one end), the poly neck from the diffusion edge to the contact head, the head poly up to the licon, the licon and the mcon onto the bar.
 
-The geometry was measured on one main island of each row in build/layout/lna_core.gds (`make layout`) and is typed into the script, so it must be measured again when the islands or their gate wiring are redrawn. The sheet and cut values are those of the kit's Magic tech file, extraction style ngspice() for typical and its high-end corner for high. Corners with high-resistance poly take the high values, and the others the typical ones, because no low values are given.
+In the third drawing the bars are 0.26 um metal 1 alone, and each island has one metal 3 gate track, over gate 6. An M1 bar runs along its metal 1 to the track and rises through 1 via 1 cut and 1 via 2 cut, and the track drops 0.625 um to 2 via 3 cuts onto the 0.9 um metal 4 rfg bus, which Cc feeds through its 3 drops. M2's upper bar lies under the metal 2 vcas plate and joins it through 23 via 1 cuts. Its lower bar climbs the track (1 via 1 cut, 1 via 2 cut, 2.05 um of track and 1 via 2 cut again) to the plate. The plate is fed at its 2 ends, the west lane and the east riser, by the two halves of the cascode bypass.
 
-The terms of one finger and of one bar are listed below.
+The metal shared by many fingers is reduced to one resistance by its dissipation, the sum of R I^2 for a unit current, with the current split evenly: over the fingers of a bar for the bar's metal 1 run, and over the islands' gate tracks for the rfg bus with Cc's drops and for the vcas plate with the upper bars under it. Each Cc unit and each half of the bypass feeds an equal share. The local interconnect under each mcon, the spreading inside Cc's plates and the bypass's own metal 2 bands beyond the lane and the riser are left out.
+
+The geometry was measured on one main island of each row, and for the bus and the plate along the whole row, in build/layout/lna_core.gds (`make layout`) with `$PYTHON_EXE runs/gate_geometry.py`. It is typed into runs/rerun.py, so it must be measured again when the islands or their gate wiring are redrawn. The sheet and cut values are those of the kit's Magic tech file, extraction style ngspice() for typical and its high-end corner for high. Corners with high-resistance poly take the high values, and the others the typical ones, because no low values are given.
+
+The terms of one finger are listed below.
 
 | Term | Geometry | Typical (ohm) | High (ohm) |
 |---|---|---|---|
@@ -20,17 +24,27 @@ The terms of one finger and of one bar are listed below.
 | licon | one 0.17 um cut | 152.00 | 252.00 |
 | mcon | one 0.17 um cut | 9.30 | 23.00 |
 | finger | sum of the above | 369.00 | 515.45 |
-| via 1 | 23 cuts a bar | 0.196 | 0.652 |
-| bar | 8 fingers and its via 1 | 46.32 | 65.08 |
-| via 2 | 2 cuts a bar | 1.705 | 4.000 |
-| via 3 | 4 cuts an M1 island | 0.853 | 2.000 |
 
-The estimate inserted at each corner is given below. The earlier estimate, (R_poly W_f / (3 L) + R_contact) / n_f, left out the neck, the head, the mcon and the vias.
+The steps of one island's gate path are listed below. Fingers is one bar's 8 fingers in parallel.
 
-| Values | R_g M1 (ohm) | R_g M2 (ohm) | Earlier estimate (ohm) | Corners |
+| Step | M1 typical (ohm) | M1 high (ohm) | M2 typical (ohm) | M2 high (ohm) |
 |---|---|---|---|---|
-| typical | 1.243 | 1.199 | 0.977 | tt_027C_1v80, ff_n40C_1v98 |
-| high | 1.827 | 1.721 | 1.369 | ss_105C_1v62, ss_n40C_1v62 |
+| fingers | 46.125 | 64.431 | 46.125 | 64.431 |
+| lower bar run | 0.317 | 0.368 | 0.317 | 0.368 |
+| upper bar run | 0.375 | 0.435 | none | none |
+| via 1 | 4.500 | 15.000 | 4.500 | 15.000 |
+| via 2 | 3.410 | 8.000 | 3.410 | 8.000 |
+| track | 0.073 | 0.088 | 0.241 | 0.287 |
+| via 3 | 1.705 | 4.000 | none | none |
+| upper bar via 1 | none | none | 0.196 | 0.652 |
+| island | 28.932 | 47.960 | 25.754 | 38.801 |
+
+The estimate inserted at each corner is given below, the islands in parallel plus the shared metal (M1's bus and drops, M2's plate).
+
+| Values | M1 islands (ohm) | M1 bus (ohm) | R_g M1 (ohm) | M2 islands (ohm) | M2 plate (ohm) | R_g M2 (ohm) | Corners |
+|---|---|---|---|---|---|---|---|
+| typical | 1.447 | 0.441 | 1.888 | 1.288 | 3.585 | 4.873 | tt_027C_1v80, ff_n40C_1v98 |
+| high | 2.398 | 0.525 | 2.923 | 1.940 | 4.159 | 6.099 | ss_105C_1v62, ss_n40C_1v62 |
 
 ## 2. Insertion
 
@@ -38,27 +52,27 @@ One resistor (lumped) is placed between the gate net and the gates of all of a d
 
 ## 3. Figures
 
-The table gives each figure from signoff sim, from the unedited copy and with R_g in series with both devices' gates. NF and S21 are worst at ss_105C_1v62, S11 at ss_n40C_1v62 and K at ff_n40C_1v98.
+The table gives each figure from signoff sim, from the unedited copy and with R_g in series with both devices' gates.
 
 | Corner | Figure | Unit | signoff sim | Copy | With R_g | Change |
 |---|---|---|---|---|---|---|
-| tt_027C_1v80 | NF at 2.44 GHz | dB | 2.407 | 2.407 | 2.462 | +0.055 |
-| tt_027C_1v80 | S21 at 2.44 GHz | dB | 12.047 | 12.047 | 11.995 | -0.052 |
-| tt_027C_1v80 | S11 over the band | dB | -10.357 | -10.357 | -10.547 | -0.191 |
-| tt_027C_1v80 | K, 0.1 to 10 GHz |  | 4.073 | 4.073 | 4.065 | -0.007 |
-| tt_027C_1v80 | K, 10 to 40 GHz |  | 6.859 | 6.859 | 6.871 | +0.011 |
-| ss_105C_1v62 | NF at 2.44 GHz | dB | 3.371 | 3.371 | 3.463 | +0.092 |
-| ss_105C_1v62 | S21 at 2.44 GHz | dB | 10.356 | 10.356 | 10.273 | -0.083 |
-| ss_105C_1v62 | S11 over the band | dB | -10.188 | -10.188 | -10.487 | -0.299 |
-| ss_105C_1v62 | K, 0.1 to 10 GHz |  | 5.061 | 5.061 | 5.069 | +0.008 |
-| ss_105C_1v62 | K, 10 to 40 GHz |  | 9.743 | 9.743 | 9.889 | +0.147 |
-| ss_n40C_1v62 | NF at 2.44 GHz | dB | 2.200 | 2.200 | 2.272 | +0.071 |
-| ss_n40C_1v62 | S21 at 2.44 GHz | dB | 10.508 | 10.508 | 10.423 | -0.084 |
-| ss_n40C_1v62 | S11 over the band | dB | -10.135 | -10.135 | -10.432 | -0.297 |
-| ss_n40C_1v62 | K, 0.1 to 10 GHz |  | 5.103 | 5.103 | 5.106 | +0.003 |
-| ss_n40C_1v62 | K, 10 to 40 GHz |  | 9.281 | 9.281 | 9.406 | +0.125 |
-| ff_n40C_1v98 | NF at 2.44 GHz | dB | 1.670 | 1.670 | 1.717 | +0.047 |
-| ff_n40C_1v98 | S21 at 2.44 GHz | dB | 13.145 | 13.145 | 13.097 | -0.048 |
-| ff_n40C_1v98 | S11 over the band | dB | -10.362 | -10.362 | -10.541 | -0.179 |
-| ff_n40C_1v98 | K, 0.1 to 10 GHz |  | 3.233 | 3.233 | 3.221 | -0.012 |
-| ff_n40C_1v98 | K, 10 to 40 GHz |  | 4.943 | 4.943 | 4.912 | -0.031 |
+| tt_027C_1v80 | NF at 2.44 GHz | dB | 2.086 | 2.086 | 2.193 | +0.107 |
+| tt_027C_1v80 | S21 at 2.44 GHz | dB | 13.327 | 13.327 | 13.244 | -0.082 |
+| tt_027C_1v80 | S11 over the band | dB | -11.711 | -11.711 | -11.957 | -0.245 |
+| tt_027C_1v80 | K, 0.1 to 10 GHz |  | 3.85 | 3.85 | 3.672 | -0.178 |
+| tt_027C_1v80 | K, 10 to 40 GHz |  | 6.374 | 6.374 | 6.226 | -0.148 |
+| ss_105C_1v62 | NF at 2.44 GHz | dB | 2.906 | 2.906 | 3.090 | +0.184 |
+| ss_105C_1v62 | S21 at 2.44 GHz | dB | 11.736 | 11.736 | 11.581 | -0.155 |
+| ss_105C_1v62 | S11 over the band | dB | -11.802 | -11.802 | -12.376 | -0.573 |
+| ss_105C_1v62 | K, 0.1 to 10 GHz |  | 4.773 | 4.773 | 4.584 | -0.188 |
+| ss_105C_1v62 | K, 10 to 40 GHz |  | 8.87 | 8.87 | 9.042 | +0.172 |
+| ss_n40C_1v62 | NF at 2.44 GHz | dB | 1.871 | 1.871 | 2.011 | +0.140 |
+| ss_n40C_1v62 | S21 at 2.44 GHz | dB | 11.916 | 11.916 | 11.759 | -0.157 |
+| ss_n40C_1v62 | S11 over the band | dB | -11.989 | -11.989 | -12.569 | -0.580 |
+| ss_n40C_1v62 | K, 0.1 to 10 GHz |  | 4.81 | 4.81 | 4.606 | -0.204 |
+| ss_n40C_1v62 | K, 10 to 40 GHz |  | 8.479 | 8.479 | 8.596 | +0.117 |
+| ff_n40C_1v98 | NF at 2.44 GHz | dB | 1.466 | 1.466 | 1.555 | +0.089 |
+| ff_n40C_1v98 | S21 at 2.44 GHz | dB | 14.338 | 14.338 | 14.276 | -0.062 |
+| ff_n40C_1v98 | S11 over the band | dB | -11.277 | -11.277 | -11.419 | -0.142 |
+| ff_n40C_1v98 | K, 0.1 to 10 GHz |  | 3.071 | 3.071 | 2.912 | -0.159 |
+| ff_n40C_1v98 | K, 10 to 40 GHz |  | 4.731 | 4.731 | 4.491 | -0.241 |
