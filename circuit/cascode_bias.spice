@@ -4,7 +4,7 @@
 
 .subckt cascode_bias vdd vcas vss_in vss
 
-* divider, about 0.65 of vdd at 28 uA
+* divider, 0.68 of vdd at 28 uA
 xr1 vdd  vdiv   vss_in sky130_fd_pr__res_high_po w=0.35 l=19.97
 xr2 vdiv vss_in vss_in sky130_fd_pr__res_high_po w=0.35 l=42.43
 

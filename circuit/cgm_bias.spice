@@ -9,12 +9,12 @@
 * ----------------------------------------------------------------------------
 
 * K = 4 pair
-xm1     drain1  nbias vss     vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ 50 uA at the input device's W/L density, L = 0.5 for matching
+xm1     drain1  nbias vss     vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ 56 uA at the input device's W/L density, L = 0.5 for matching
 xm2a    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ unit of xm1, 1 of 4
 xm2b    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ unit of xm1, 2 of 4
 xm2c    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ unit of xm1, 3 of 4
 xm2d    drain2  nbias source2 vss sky130_fd_pr__nfet_01v8 w=15   l=0.5  nf=3  ad=2.9    as=2.9    pd=21.16 ps=21.16   $ unit of xm1, 4 of 4
-xrset   source2 vss   vss         sky130_fd_pr__res_high_po w=2.85 l=9.5                                            $ l trimmed for 250 uA, wide for a small head
+xrset   source2 vss   vss         sky130_fd_pr__res_high_po w=2.85 l=9.5                                            $ l trimmed for 280 uA, wide for a small head
 
 * Both drains of the pair are held by cascodes, so that Iref does not follow
 * vdd through the pair's output conductance.
@@ -32,7 +32,7 @@ xmp2    pbias   pbias vdd     vdd sky130_fd_pr__pfet_01v8 w=200  l=2    nf=20 ad
 * Cascode bias
 * ----------------------------------------------------------------------------
 
-xmcasp  vcas    pbias vdd     vdd sky130_fd_pr__pfet_01v8 w=20   l=2    nf=2  ad=2.9    as=5.8    pd=20.58 ps=41.16  $ 1/10 of a mirror unit, 5 uA
+xmcasp  vcas    pbias vdd     vdd sky130_fd_pr__pfet_01v8 w=20   l=2    nf=2  ad=2.9    as=5.8    pd=20.58 ps=41.16  $ 1/10 of a mirror unit, 5.6 uA
 xmcasn  vcas    vcas  casfoot vss sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ density of xmc1, tracks its Vgs
 xrcas   casfoot vss   vss         sky130_fd_pr__res_high_po w=0.69 l=60                                             $ 0.15 V of drain room for the pair
 
@@ -40,7 +40,7 @@ xrcas   casfoot vss   vss         sky130_fd_pr__res_high_po w=0.69 l=60         
 * Output
 * ----------------------------------------------------------------------------
 
-xmo1    iref    pbias vdd     vdd sky130_fd_pr__pfet_01v8 w=200  l=2    nf=20 ad=29     as=31.9   pd=205.8 ps=226.38 $ mirror unit, 1 of 5 for 250 uA
+xmo1    iref    pbias vdd     vdd sky130_fd_pr__pfet_01v8 w=200  l=2    nf=20 ad=29     as=31.9   pd=205.8 ps=226.38 $ mirror unit, 1 of 5 for 280 uA
 xmo2    iref    pbias vdd     vdd sky130_fd_pr__pfet_01v8 w=200  l=2    nf=20 ad=29     as=31.9   pd=205.8 ps=226.38 $ mirror unit, 2 of 5
 xmo3    iref    pbias vdd     vdd sky130_fd_pr__pfet_01v8 w=200  l=2    nf=20 ad=29     as=31.9   pd=205.8 ps=226.38 $ mirror unit, 3 of 5
 xmo4    iref    pbias vdd     vdd sky130_fd_pr__pfet_01v8 w=200  l=2    nf=20 ad=29     as=31.9   pd=205.8 ps=226.38 $ mirror unit, 4 of 5

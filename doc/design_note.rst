@@ -16,13 +16,16 @@ with C1 in series with C2 and the drain capacitance. The tap between C1
 drain and sets a loaded Q near 3. A snubber of 100 ohm and 0.2 pF from the
 drain to vss_in keeps the stage unconditionally stable above the band.
 
-A constant-gm beta multiplier (cgm_bias) sources 250 uA into a replica of
+A constant-gm beta multiplier (cgm_bias) sources 280 uA into a replica of
 the input stage, Mr2 over Mr1, each one island of the same 16 fingers, so
 the mirror ratio is 1:20. The replica's gate voltage reaches M1 through a
 20 kohm res_high_po choke, and a 5.1 pF MIM capacitor couples the gate
-coil to M1. A res_high_po divider holds the cascode gate at 0.65 of vdd.
+coil to M1. A res_high_po divider holds the cascode gate at 0.68 of vdd.
 MOS capacitors of about 5 pF directly over M2 bypass it, through about
-25 ohm that damps the gate loop. The drain coil returns through 100 pF of
+25 ohm that damps the gate loop. The divider's own tap is bypassed by
+2.9 pF of cap_mim_m3_1 (Cdiv), which reaches vcas only through Rdiv, a
+res_high_po of about 2.9 kohm, so the damped bypass stays the cascode
+gates' only RF path. The drain coil returns through 100 pF of
 stacked MIM (Cret) inside the core. The core has two grounds: vss_in for
 the input stage, its rings, the substrate, the bypass and the snubber, and
 vss for C2 and Cret.
@@ -49,25 +52,31 @@ nfet_01v8 at the minimum length gives the highest transit frequency of the
 kit's core devices. M1 is wide (480 um) because the coils' Q of 8 makes the
 gate coil's loss the largest noise term after the source. A wider device
 has more gate capacitance and needs less gate inductance, and so less loss.
-The current density is 10.4 uA/um at typical and 7.7 uA/um at
+The current density is 11.7 uA/um at typical and 8.4 uA/um at
 ss_n40C_1v62. IIP3 is judged by the twotone bench rather than by the
 density alone, because the source degeneration and the input match set it
-here. The bench finds -4.5 dBm at the worst corner (ss_n40C_1v62_low) and
-+0.8 dBm at typical.
+here. The bench finds -3.8 dBm at the worst corner (ss_n40C_1v62_low) and
++0.7 dBm at typical on the extracted core, and -3.5 and +0.4 dBm on the
+schematic core.
 
 2.3 Supply
 ~~~~~~~~~~
 
 The stage runs from the 1.8 V rail. The drain sits at the supply through
 Ld, so the stack's headroom is set by the cascode gate, which the divider
-holds at 0.65 of vdd. The ratio is centred between M1's margin over
-saturation when slow and cold with low passives and the replica cascode's
-when fast and hot with high passives at 1.98 V. M1 keeps 84 mV at
-ss_n40C_1v62_low, and 65 mV at the worst point of the drift bench's own
-supply and temperature sweep there. The replica cascode keeps 297 mV at
-ff_n40C_1v98 and 193 mV at the worst point of its sweep (``signoff run
-signoff/lna.toml``), and runs/crossings.md gives both at every crossing.
-The supply power is 9.43 mW at typical against the specification's 12 mW.
+holds at 0.68 of vdd (R1 19.97 um and R2 42.43 um of 0.35 um
+res_high_po). The ratio is centred between M1's margin over saturation
+when slow and cold with low passives and the replica cascode's when fast
+and hot with high passives at 1.98 V. M1 keeps 106 mV at
+ss_n40C_1v62_low, and 79 mV at the worst point of the drift bench's own
+supply and temperature sweep there. The replica cascode keeps 265 mV at
+ff_n40C_1v98 and 166 mV at the worst point of its sweep (``signoff run
+signoff/lna.toml``), and 115 mV at the crossing ff_105C_1v98_high
+(``signoff sim crossings/crossings.toml drift --corner ff_105C_1v98_high
+--samples 0``). M1 loses about 112 mV of margin per e-fold of core
+current, so the ratio moved up from 0.65 with the current step of
+section 2.5. The supply power is 10.92 mW at typical against the
+specification's 12 mW.
 
 2.4 Coil Q
 ~~~~~~~~~~
@@ -76,7 +85,7 @@ Every coil is a lumped model with the specification's Q of 8 at 2.44 GHz,
 and sits outside the drawn core. The series resistance is held at its
 2.44 GHz value and makes the coil's noise. With Q 8 the gate coil
 contributes about 0.3 to the noise factor, so the budget of 5 dB is met
-with room (2.41 dB at typical, 3.37 dB at ss_105C_1v62).
+with room (2.09 dB at typical, 2.91 dB at ss_105C_1v62).
 
 2.5 Bias
 ~~~~~~~~
@@ -86,8 +95,12 @@ roughly 1/R, and the replica carries the same W/L density into M1, so gm,
 S21 and the input match move little over corners. Its pair uses 15/0.5 um
 devices, which have the input device's W/L and so a similar inversion
 level, with enough area that mismatch moves the reference by 2.6 % (one
-sigma). The core current then follows mobility and resistance: 3.7 mA at
-ss_n40C_1v62 and 5.4 mA at ff_n40C_1v98, against 5.0 mA at typical. The
+sigma). The core current then follows mobility and resistance: 4.0 mA at
+ss_n40C_1v62 and 5.9 mA at ff_n40C_1v98, against 5.6 mA at typical.
+Rset (2.85 x 9.5 um) was shortened from 10.95 um once the third drawing
+had returned what it could of the gain (section 4.6). The step adds about
+16 % to the core current and 0.6 dB to S21 at ss_105C_1v62, and keeps the
+typical power under 11 mW. The
 start-up conducts at DC whenever the loop is dead, through a weak pull-up
 and a kick device watched by the cascode bias, and carries under 0.5 uA
 once the loop runs.
@@ -102,34 +115,35 @@ device. At L = 0.15 um the generator contacts each finger at one end only,
 on alternate sides, so each of an island's two metal 1 gate bars takes
 8 fingers. A finger's gate current crosses the channel (R_poly W_f / (3 L)
 for a finger contacted at one end), a poly neck of 0.11 x 0.15 um, the head
-poly up to the licon, one licon and one mcon. Each bar then reaches metal 2
-through 23 via 1 cuts and the metal 3 gate tracks through 2 via 2 cuts, and
-M1's tracks reach the rfg bus through 4 via 3 cuts an island. M2's upper
-bar is part of the vcas plate, which its lower bar reaches through the
-tracks.
+poly up to the licon, one licon and one mcon. In the third drawing each
+island has one metal 3 gate track. An M1 bar rises to it through one via 1
+and one via 2 cut, and the track drops through two via 3 cuts to the
+0.9 um metal 4 rfg bus, which Cc feeds through its three drops. M2's upper
+bar lies under the metal 2 vcas plate, and its lower bar climbs the track
+to the plate. The plate is fed at its two ends by the halves of the
+cascode bypass.
 
 The poly sheet and cut resistances are those of the kit's Magic tech file
 (48.2 ohm/sq, 152 ohm a licon and 9.3 ohm an mcon at typical, 55.8 ohm/sq,
-252 ohm and 23 ohm at the high corner). The resulting estimates are listed
-below (``make gate-resistance``, runs/gate_resistance.md).
+252 ohm and 23 ohm at the high corner). The geometry is read from the GDS
+by ``$PYTHON_EXE runs/gate_geometry.py``. The resulting estimates are
+listed below (``make gate-resistance``, runs/gate_resistance.md).
 
 =========  ==============  ==============
 Values     R_g, M1 (ohm)   R_g, M2 (ohm)
 =========  ==============  ==============
-typical    1.243           1.199
-high       1.827           1.721
+typical    1.888           4.873
+high       2.923           6.099
 =========  ==============  ==============
 
-``make gate-resistance`` places both in series with the devices' gates in
-a copy of the extracted netlist. At ss_105C_1v62 they raise NF from 3.371
-to 3.463 dB and lower S21 from 10.356 to 10.273 dB (extracted, with the
-estimate inserted). The licon takes 41 % of a finger's resistance at
-typical and 49 % at the high corner, and the channel 44 % and 36 %.
-
-The earlier estimate of this section, (R_poly W_f / (3 L) + R_c) / n_f,
-left out the neck, the head, the mcon and the vias and gave 0.98 ohm at
-typical and 1.37 ohm at the high corner. ``make gate-path`` still takes
-those values for M2 (runs/gate_path.md).
+M1's figure holds 0.44 ohm of rfg bus at typical. M2's holds 3.59 ohm of
+vcas plate, which is 0.3 um tall over several stretches and fed only at
+its ends. Each island's single via 1 and via 2 cut take 7.9 ohm of its
+29 ohm path at typical. ``make gate-resistance`` places both estimates in
+series with the devices' gates in a copy of the extracted netlist. At
+ss_105C_1v62 they raise NF from 2.91 to 3.09 dB and lower S21 from 11.74
+to 11.58 dB, and K from 10 to 40 GHz stays at 4.49 or more at every
+corner. ``make gate-path`` takes M2's estimate (runs/gate_path.md).
 
 3. Compromise source match
 --------------------------
@@ -170,7 +184,7 @@ Rollett K is 8.8 or more at every point, so stability does not bind
 either. The point 50 + j0 is kept. It lies within 0.7 dB of the highest
 SFDR on the grid, holds the gain within 0.6 dB of its peak and the noise
 figure within 0.5 dB of its minimum, and keeps the input matched (S11 of
--10.1 dB or lower at every corner on the second drawing's extraction). Reaching the
+-11.3 dB or lower at every corner on the third drawing's extraction). Reaching the
 grid's SFDR peak at 200 - j40 ohm would cost 2.6 dB of gain and a 4:1
 input match.
 

@@ -24,7 +24,7 @@ def top_cell(text):
 def test_drift_bench_holds_the_top_cell(root):
     top = top_cell((root / "circuit" / "lna.spice").read_text())
     bench = element_lines((root / "benches" / "drift.sp").read_text())
-    assert len(top) == 6
+    assert len(top) == 8
     assert [line for line in top if line not in bench] == []
     assert not any(line.split()[-1] == "lna" for line in bench)
 

@@ -22,3 +22,15 @@ near 4.1 GHz, so the datasheet asks for 0.2 nH or less on each ground pin.
 History. Lg of 5 nH and Ls of 0.5 nH were trial values of the retune on
 the second drawing, which settled at 5.2 and 0.55 nH. The 0.2 nH asked of
 each ground pin comes from a package bench without coupling between bonds.
+
+The third drawing brought the loop back. With less gate wiring capacitance
+and 12 % more core current, K in the package fell to 0.885 at 4.15 GHz at
+ss_n40C_1v62_low, and stayed between 1.004 and 1.005 at the four locked
+corners (``signoff sim signoff/lna.toml package --samples 0``). The same
+drawing before the current step read 0.945 there. Lowering the inductance
+on each ground pin to 0.1 nH gives 1.018, and 0.05 nH gives 1.068
+(``--at lground=0.1n`` and ``0.05n``), so the loop through the shared
+ground bonds is again the cause. The row package_k stands open in
+signoff/pending with that figure. The drawn core was not made slower to
+hide it. The fix belongs to the package itself, with coupled bonds and
+damping on the supply.

@@ -31,9 +31,9 @@ ngspice, make, patch, Verilator and g++ with apt-get where they are missing.
               vdd ----+-----------------+------------------+
                       |                 |                  |
                   Ld (2 nH)         cgm_bias          cascode_bias
-                      |   Cret 100 pF   | iref              | vcas (0.65 vdd)
+                      |   Cret 100 pF   | iref              | vcas (0.68 vdd)
           drain ------+---- snubber     |                  +-- 25 ohm -- Cb 5 pF
-            |         C1   100 ohm,     |                  |
+            |         C1   100 ohm,     |                  +-- Rdiv 2.9 kohm -- Cdiv 2.9 pF
             |         |    0.2 pF to    |                  |
             |         |    vss_in       |                  |
             |         +---- tap = rfout (50 ohm)           |
@@ -58,12 +58,13 @@ vss, on the output edge, for C2 and Cret. Each ground pin needs a bond of
 |---|---|
 | circuit/cascode_core.spice | M1 and M2 (480/0.15, 20 islands of 16 fingers), local cascode bypass with its damping resistors, tap capacitors C1 and C2, drain snubber |
 | circuit/replica_bias.spice | replica Mr1 and Mr2 (24/0.15, one 16-finger island each), choke, coupling capacitor |
-| circuit/cascode_bias.spice | res_high_po divider, RF return Cret in stacked MIM |
-| circuit/cgm_bias.spice | beta multiplier (K = 4), cascodes, start-up, 250 uA output |
+| circuit/cascode_bias.spice | res_high_po divider with its MIM bypass behind Rdiv, RF return Cret in stacked MIM |
+| circuit/cgm_bias.spice | beta multiplier (K = 4), cascodes, start-up, 280 uA output |
 | circuit/lna_core.spice | the drawn core, kit devices only |
-| circuit/lna.spice | the top: input network and tank (coils and wiring estimates), core and bias, with the coils and the Lg to Ld coupling as parameters |
+| circuit/lna.spice | the top: input network and tank (coils and wiring estimates), core and bias, with the coils and the couplings of Lg to Ld and to Ls as parameters |
 | circuit/coil.spice | lumped coil with its series loss |
 | layout/lna_core.tcl | Magic script that draws the core from the kit's generators |
+| layout/island.tcl | the transistor islands and their gate wiring, for the core and the capacitance probes |
 | model/lna_model.sv | real-number envelope model for chip simulations |
 | model/lna_model_tb.sv | self-checking testbench of the model |
 | model/lna_model_measure.sv | the model's figures and sweeps for the model bench |
@@ -179,7 +180,8 @@ The project needs:
 | `make crossings` | every bench at the crossings of process, passives, supply and temperature, writes runs/crossings.md |
 | `make gate-path` | sparam to 40 GHz at the four locked corners, and kick at tt_027C_1v80 and ff_n40C_1v98, with an estimated loop inductance and M2's gate resistance between vcas and M2's gates, writes runs/gate_path.md |
 | `make gate-resistance` | sparam and noise at the four locked corners with the gate resistance of M1 and M2, estimated from the drawn gate path, in a copy of the extracted netlist, writes runs/gate_resistance.md |
-| `make coupling` | sparam at tt_027C_1v80 and ff_n40C_1v98 with Lg to Ld coupling k from 0 to 0.05 on the extracted core, writes runs/coupling.md |
+| `make coupling` | sparam at tt_027C_1v80 and ff_n40C_1v98 with Lg to Ld and, apart, Lg to Ls coupling k from 0 to 0.05 on the extracted core, writes runs/coupling.md |
+| `make gate-capacitance` | probe extractions of one island pair, one drawn feature a step, for the second and the current drawing, writes runs/gate_capacitance.md |
 | `make cputime` | CPU time of each bench, writes runs/bench_cpu.md |
 | `make coil-margin` | largest extra capacitance at each coil pin for which S11 and S21 meet their rows, writes runs/coil_margin.md (its record is from the first drawing; the script reads coil values that are now parameters of lna.spice and has not been run on the second) |
 | `make linearity` | compression and IM3 against input power from the model at typical, writes runs/linearity.csv and runs/linearity.md |
