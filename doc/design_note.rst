@@ -43,7 +43,11 @@ signoff/lna.toml`` with the core extracted, unless another run is named.
 The product serves 20 MHz WLAN channels at 2.400 to 2.484 GHz, so the input
 is matched and the tank is tuned across that band. The tank is centred at
 2.47 GHz rather than 2.44 GHz, so that the MIM corners (plus or minus
-11.5 %) detune S21 at 2.44 GHz by a similar amount either way.
+11.5 %) detune S21 at 2.44 GHz by a similar amount either way. On the
+third drawing's extraction the model bench fits the tank's resonance at
+2.45 GHz at typical, 2.34 to 2.35 GHz at the slow corners with high
+capacitors and 2.53 to 2.55 GHz with low ones (model bench of ``signoff
+run signoff/lna.toml``), so the centre sits about 1 % under its aim.
 
 2.2 Device
 ~~~~~~~~~~
@@ -194,7 +198,7 @@ input match.
 The core (lna_core) is drawn in Magic by layout/lna_core.tcl, which places
 the kit's device generators at fixed coordinates and joins them with
 straight metal. ``make layout`` writes build/layout/lna_core.gds. The cell
-measures 218.1 x 244.0 um (53,219 um2, ``signoff run
+measures 227.2 x 244.0 um (55,439 um2, ``signoff run
 signoff/lna_core.toml``), and the figure below is drawn from that GDS by
 ``make layout-plot``.
 
@@ -205,12 +209,16 @@ signoff/lna_core.toml``), and the figure below is drawn from that GDS by
 
 The input pins (rfac, deg, iref and vss_in) leave on the south edge and
 the output and supply pins (drain, tap, vdd and vss) on the east edge, so
-Lg and Ld can be placed on different sides of the core. Cc's three units
+Lg and Ld can be placed on different sides of the core. drain and tap
+leave 188 and 134 um north of the south edge, on metal 5 straps beside
+Cret, well away from the corner where Lg and Ls land. C1 and C2 are
+22.45 and 23.14 um squares (22.67 and 23.37 um in the second drawing). Cc's three units
 sit along the south edge under M1's row. M2's row lies on top of M1's,
 the bypass row on top of M2's, then the drain bus, and C1 and C2 above
 it, so the RF path runs upward through the cell in the order of the
 circuit. The snubber and the divider stand west of C2. Cret fills the
-north of the cell.
+north of the cell, with two of the divider's bypass units west of it and
+one under it.
 
 M1's source leaves on its own metal 3 bus to the deg pin and never
 touches a guard ring. Fed along its length it adds about 0.04 nH in
@@ -242,6 +250,16 @@ half therefore reaches vcas through two res_high_po units of about
 100 ohm in parallel, placed at the row's outer ends, and ``make gate-path``
 holds K above 1 from 10 to 40 GHz with twice the estimate
 (runs/gate_path.md).
+
+The divider's own tap is bypassed by three cap_mim_m3_1 units of about
+2.9 pF together, with their bottom plates on vss_in. They reach vcas only
+through Rdiv, a 0.35 x 2 um res_high_po of about 2.9 kohm, which carries
+no DC because vcas feeds gates alone. A MIM joined to vcas directly would
+short the 25 ohm dampers of Cb, and the gate loop would then ring near
+20 GHz, which the capacitance-only extraction does not show. LVS holds
+the series resistor: a planted slip that shorts it fails LVS of the
+drawn core, while the k_factor_40g row does not catch it
+(design review record, section 6).
 
 The drain snubber was kept at 100 ohm and 0.2 pF. With its resistor opened
 in copies of the final run folders (plain ngspice reruns), S21 at typical
@@ -275,13 +293,26 @@ sparam --corner tt_027C_1v80,ss_105C_1v62_low --samples 0``).
 4.6 What the extraction moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extraction holds 5,531 fF of wiring capacitance, most of it between
-Cret's plates. The islands' wiring adds 113 fF from rfg to vss_in, 71 fF
-from rfg to deg and 53 fF from rfg to M1's drain, and 65 fF from the drain
-to vss_in. S21 at typical fell from 14.24 dB on the schematic to 12.18 dB
-on the first extraction with the earlier coils, and the input's real part
-to 27 ohm. Lg and Ls were retuned to 5.2 and 0.55 nH on the extraction.
-The gain was not won back, and S21 at ss_105C_1v62 is 10.36 dB.
+The extraction holds 5,610 fF of wiring capacitance, most of it between
+Cret's plates (``signoff run signoff/lna_core.toml``). In the second
+drawing the islands' gate wiring held 247.7 fF on rfg, 113.4 fF of it to
+vss_in, 70.8 fF to deg and 53.1 fF to the M1-M2 node. S21 at
+ss_105C_1v62 was 10.36 dB, about 2.3 dB under the schematic core with the
+same coils (design review record, section 5).
+
+``make gate-capacitance`` split that capacitance by drawn feature with
+probe extractions of one island pair (runs/gate_capacitance.md). The
+metal 2 over every gate bar, the second gate track of each island, the
+metal 5 strap over the gate bus and the source and drain straps' side
+coupling to the gate tracks took most of it, and the rings' metal 1 only
+about 4 fF. The third drawing keeps both metal 1 gate bars of each island
+and drops the metal 2 bars, one of the two gate tracks and the metal 5
+strap, with a 0.9 um metal 4 bus and Cc's drops narrowed over the deg
+bus. rfg then holds 164.5 fF (89.9 fF to vss_in, 39.6 fF to deg and
+31.7 fF to the M1-M2 node), and S21 at ss_105C_1v62 rose to 11.12 dB with
+the second drawing's current. The current step of section 2.5 takes it to
+11.74 dB, the lowest of the five corners, against the 11.5 dB of the
+row s21_margin.
 
 5. Real-number model
 --------------------

@@ -548,3 +548,124 @@ and rows that will hold them, without figures.
      - drift at every corner, with ss_n40C_1v62_low and ff_n40C_1v98 read
        for the new Rset and ratio (rows headroom_m1_sweep and
        headroom_mr2_sweep), and make crossings.
+
+6. Third drawing
+----------------
+
+The third drawing takes the fixes of section 5. The results are listed
+below by finding. Figures are from ``signoff run signoff/lna.toml`` and
+``signoff run signoff/lna_core.toml`` on the third drawing unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - Finding
+     - Result
+     - Run
+   * - T1, T9
+     - The probe extractions split rfg's capacitance by feature. The metal 2
+       over every gate bar, the second gate track of each island, the
+       metal 5 strap over the gate bus and the source and drain straps'
+       side coupling took most of it, and the rings' metal 1 only about
+       4 fF. The third drawing keeps both metal 1 gate bars and separate
+       M1 and M2 islands, and drops the metal 2 bars, the second track and
+       the metal 5 strap, with a 0.9 um metal 4 bus and narrower Cc drops
+       over the deg bus. rfg's extracted capacitance fell from 247.7 to
+       164.5 fF (89.9 fF to vss_in, 39.6 fF to deg, 31.7 fF to the M1-M2
+       node). The drawing alone took S21 at ss_105C_1v62 from 10.36 to
+       11.12 dB, 0.76 dB. Every finger keeps sa = sb = 0.31 um and
+       sd = 0.33 um, and mirror_stress is 0.33 % to 0.43 %.
+     - make gate-capacitance (runs/gate_capacitance.md, both drawings).
+       ``signoff sim signoff/lna.toml sparam --corner ss_105C_1v62
+       --samples 0`` on the third drawing with the second drawing's Rset.
+       Row mirror_stress.
+   * - T1, T10
+     - Rset went from 10.95 to 9.5 um, for 16 % more core current (5.63 mA
+       at typical) and 10.92 mW typical power. The divider moved from 0.65
+       to 0.68 of vdd in the same change (R1 19.97 um, R2 42.43 um). S21 is
+       11.74 dB at ss_105C_1v62 and 11.74 to 14.34 dB over the five
+       corners, so s21_margin is met. headroom_m1_sweep is 79.2 mV at
+       ss_n40C_1v62_low and headroom_mr2_sweep 165.9 mV at ff_n40C_1v98.
+       At the crossing ff_105C_1v98_high Mr2 keeps 115.0 mV.
+     - Rows s21, s21_margin, power, headroom_m1_sweep and
+       headroom_mr2_sweep. ``signoff sim crossings/crossings.toml drift
+       --corner ff_105C_1v98_high --samples 0``. make crossings
+       (runs/crossings.md).
+   * - T2, T8
+     - Cdiv is three cap_mim_m3_1 units (16 x 30, 16 x 30 and 30 x 15.5 um,
+       about 2.9 pF) on the divider's own tap, bottom plates on vss_in,
+       joined to vcas through Rdiv, a 0.35 x 2 um res_high_po of about
+       2.9 kohm. LVS is clean. k_factor_40g is 4.73 or more at every
+       corner. With M2's drawn gate resistance and 0, 0.1 and 0.2 nH in the
+       gate loop, K from 10 to 40 GHz is at least 4.35, 3.86 and 3.20, each
+       lowest at ff_n40C_1v98, and the kick ratio with 0.2 nH is 1.05e-4 at
+       typical and 1.18e-4 at ff_n40C_1v98. The planted slip that shorts
+       Rdiv fails LVS. With Rdiv shorted the capacitance-only extraction
+       raises K from 10 to 40 GHz to 9.4 to 17.0, so k_factor_40g does not
+       catch it, and that entry stands as a listed miss.
+     - ``signoff run signoff/lna_core.toml`` (lvs, fault
+       divider_resistor_shorted). Row k_factor_40g. make gate-path
+       (runs/gate_path.md). Fault divider_resistor_shorted_k40 and its row
+       in signoff/pending.
+   * - T6
+     - drain and tap leave the east edge 188 and 134 um north of the south
+       edge, on metal 5 straps beside Cret. At k = 0.05 between Lg and Ld,
+       S21 at typical falls from 13.33 to 11.93 dB and K from 3.85 to
+       1.30, and band S11 is -10.33 dB at ff_n40C_1v98. At k = 0.05
+       between Lg and Ls, S21 falls by 0.42 dB at typical, K stays at 3.85
+       or more and band S11 improves.
+     - make coupling (runs/coupling.md).
+   * - T7
+     - iip3_schematic is -3.47 dBm at its worst corner (ss_n40C_1v62_low),
+       beside -3.78 dBm for iip3 on the extracted core. M1's drawn gate
+       resistance is 1.89 ohm at typical and 2.92 ohm at the high corner,
+       M2's 4.87 and 6.10 ohm. With both in place NF at ss_105C_1v62 rises
+       from 2.91 to 3.09 dB and S21 falls from 11.74 to 11.58 dB.
+     - Rows iip3 and iip3_schematic. make gate-resistance
+       (runs/gate_resistance.md).
+
+The runs of the third pass found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - In the package, K falls to 0.885 at 4.15 GHz at ss_n40C_1v62_low.
+       The same drawing before the current step reads 0.945, and with
+       0.1 nH instead of 0.2 nH on each ground pin K is 1.018, so the loop
+       through the shared ground bonds is the cause.
+     - serious
+     - None in this drawing. The package work removes the ground loop,
+       with coupled bonds and damping on the supply. The core was not made
+       slower to hide the case.
+     - Row package_k, open in signoff/pending with its figure.
+   * - U2
+     - M2's gate resistance is 4.87 ohm at typical, 3.59 ohm of it in the
+       metal 2 vcas plate, which is 0.3 um tall over several stretches and
+       fed only at its ends. Each island's bars reach their track through
+       one via 1 and one via 2 cut, 7.9 ohm of a 29 ohm path at typical.
+     - minor
+     - Left as drawn. The estimate costs 0.16 dB of S21 at the slow
+       corners with M1's, and K from 10 to 40 GHz stays above 3.2 with
+       0.2 nH in the gate loop. A later drawing can widen the plate's
+       narrow stretches and double the cuts, checking the gate
+       capacitance that this adds.
+     - make gate-resistance and make gate-path.
+   * - U3
+     - The replica input device Mr1 keeps 49.3 mV over its saturation
+       voltage at the worst point of the drift sweep at ss_n40C_1v62_low.
+       No row bounds Mr1, and M1 keeps 79.2 mV at the same point.
+     - minor
+     - None yet. Mr1's margin sets how well the replica tracks M1 at the
+       cold slow corner, and the mirror's error there is not measured at
+       the sweep's worst point.
+     - The drift bench's figure mr1_margin_worst_mv, printed but not
+       judged.
