@@ -599,8 +599,8 @@ run is named.
        joined to vcas through Rdiv, a 0.35 x 2 um res_high_po of about
        2.9 kohm. LVS is clean. k_factor_40g is 4.73 or more at every
        corner. With M2's drawn gate resistance and 0, 0.1 and 0.2 nH in the
-       gate loop, K from 10 to 40 GHz is at least 4.35, 3.86 and 3.20, each
-       lowest at ff_n40C_1v98, and the kick ratio with 0.2 nH is 1.05e-4 at
+       gate loop, K from 10 to 40 GHz is at least 4.35, 3.86 and 3.20 over
+       the four locked corners, each lowest at ff_n40C_1v98, and the kick ratio with 0.2 nH is 1.05e-4 at
        typical and 1.18e-4 at ff_n40C_1v98. The planted slip that shorts
        Rdiv fails LVS. With Rdiv shorted the capacitance-only extraction
        raises K from 10 to 40 GHz to 9.4 to 17.0, so k_factor_40g does not

@@ -22,4 +22,10 @@ resistance stays at the estimate of the design note.
 History. The reruns above took M2's gate resistance as 1.37 ohm, the
 one-contact estimate of the second drawing's documents. Counted along the
 drawn gate path, M2's estimate is 1.20 ohm at typical and 1.72 ohm at the
-high corner (``make gate-resistance``, runs/gate_resistance.md).
+high corner (``make gate-resistance``, runs/gate_resistance.md). In the
+third drawing the metal 2 vcas plate that feeds M2's gates adds 3.6 ohm,
+and M2's estimate is 4.87 ohm at typical and 6.10 ohm at the high corner.
+With it and 0.2 nH in the loop, and the divider's MIM bypass behind its
+2.9 kohm series resistor, K from 10 to 40 GHz stays at 3.20 or more at
+the four locked corners
+(``make gate-path``, runs/gate_path.md).

@@ -16,3 +16,12 @@ these values inserted, ``make gate-resistance`` raises NF at ss_105C_1v62
 from 3.371 to 3.463 dB, against 3.44 dB with the earlier estimate. The
 estimate now lists each term with the geometry that it takes
 (runs/gate_resistance.md).
+
+History. The figures above are the second drawing's. The third drawing
+has one gate track an island, reached through single via 1 and via 2
+cuts, and feeds M2's gates along a metal 2 vcas plate that is 0.3 um tall
+over several stretches. Counted along that path, with the rfg bus and
+the plate, R_g is 1.888 ohm for M1 and 4.873 ohm for M2 at typical
+(2.923 and 6.099 ohm at the high corner). The geometry is read from the
+GDS by ``$PYTHON_EXE runs/gate_geometry.py``, and ``make gate-path`` now
+takes M2's drawn estimate (runs/gate_resistance.md, runs/gate_path.md).
