@@ -49,17 +49,31 @@ def run_case(tmp_path, name, root, cases, lna_text, extra):
     return s_parameters(folder, root, cases, lna_text, extra)
 
 
-def test_coupling_matches_a_k_card(tmp_path, root, cases):
+# parameter, the other coil's inductor, smallest change that k = 0.05 makes
+PAIRS = [pytest.param("coil_coupling",    "l.xdut.xtank.xld.lcoil",  1e-2, id="lg_to_ld"),
+         pytest.param("coil_coupling_ls", "l.xdut.xinput.xls.lcoil", 1e-3, id="lg_to_ls")]
+
+
+@pytest.mark.parametrize("parameter, other, change", PAIRS)
+def test_coupling_matches_a_k_card(tmp_path, root, cases, parameter, other, change):
     lna_text = (root / "circuit" / "lna.spice").read_text()
-    coupled = run_case(tmp_path, "g", root, cases, lna_text, [".param coil_coupling=0.05"])
+    coupled = run_case(tmp_path, "g", root, cases, lna_text, [f".param {parameter}=0.05"])
 
     # At the top level ngspice takes the flattened inductor names as written.
-    card = run_case(tmp_path, "k", root, cases, lna_text,
-                    ["kcheck l.xdut.xinput.xlg.lcoil l.xdut.xtank.xld.lcoil 0.05"])
+    card = run_case(tmp_path, "k", root, cases, lna_text, [f"kcheck l.xdut.xinput.xlg.lcoil {other} 0.05"])
     uncoupled = run_case(tmp_path, "none", root, cases, lna_text, [])
 
     assert np.max(np.abs(coupled - card)) < 1e-9
-    assert np.max(np.abs(coupled - uncoupled)) > 1e-2
+    assert np.max(np.abs(coupled - uncoupled)) > change
+
+
+@pytest.mark.parametrize("parameter, other, change", PAIRS)
+def test_coupling_sign_follows_the_dots(tmp_path, root, cases, parameter, other, change):
+    # a negative k is the same as the K card with its sign reversed
+    lna_text = (root / "circuit" / "lna.spice").read_text()
+    coupled = run_case(tmp_path, "g", root, cases, lna_text, [f".param {parameter}=-0.03"])
+    card = run_case(tmp_path, "k", root, cases, lna_text, [f"kcheck l.xdut.xinput.xlg.lcoil {other} -0.03"])
+    assert np.max(np.abs(coupled - card)) < 1e-9
 
 
 def test_zero_coupling_leaves_the_circuit_as_it_was(tmp_path, root, cases):
@@ -69,31 +83,3 @@ def test_zero_coupling_leaves_the_circuit_as_it_was(tmp_path, root, cases):
     default = run_case(tmp_path, "default", root, cases, lna_text, [])
     without = run_case(tmp_path, "without", root, cases, removed, [])
     assert np.array_equal(default, without)
-
-
-def test_coupling_sign_follows_the_dots(tmp_path, root, cases):
-    # a negative k is the same as the K card with its sign reversed
-    lna_text = (root / "circuit" / "lna.spice").read_text()
-    coupled = run_case(tmp_path, "g", root, cases, lna_text, [".param coil_coupling=-0.03"])
-    card = run_case(tmp_path, "k", root, cases, lna_text,
-                    ["kcheck l.xdut.xinput.xlg.lcoil l.xdut.xtank.xld.lcoil -0.03"])
-    assert np.max(np.abs(coupled - card)) < 1e-9
-
-
-def test_gate_to_degeneration_coupling_matches_a_k_card(tmp_path, root, cases):
-    lna_text = (root / "circuit" / "lna.spice").read_text()
-    coupled = run_case(tmp_path, "g", root, cases, lna_text, [".param coil_coupling_ls=0.05"])
-    card = run_case(tmp_path, "k", root, cases, lna_text,
-                    ["kcheck l.xdut.xinput.xlg.lcoil l.xdut.xinput.xls.lcoil 0.05"])
-    uncoupled = run_case(tmp_path, "none", root, cases, lna_text, [])
-
-    assert np.max(np.abs(coupled - card)) < 1e-9
-    assert np.max(np.abs(coupled - uncoupled)) > 1e-3
-
-
-def test_gate_to_degeneration_sign_follows_the_dots(tmp_path, root, cases):
-    lna_text = (root / "circuit" / "lna.spice").read_text()
-    coupled = run_case(tmp_path, "g", root, cases, lna_text, [".param coil_coupling_ls=-0.03"])
-    card = run_case(tmp_path, "k", root, cases, lna_text,
-                    ["kcheck l.xdut.xinput.xlg.lcoil l.xdut.xinput.xls.lcoil -0.03"])
-    assert np.max(np.abs(coupled - card)) < 1e-9
