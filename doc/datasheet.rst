@@ -26,18 +26,19 @@ corner serves chip simulations.
 2. Features
 -----------
 
-* 12.0 dB gain at 2.44 GHz, 10.4 dB at the slowest corner
-* 2.4 dB noise figure typical, 3.4 dB at 105 C and 1.62 V
-* -0.04 dBm IIP3 typical and -5.0 dBm at the worst corner on the schematic
-  core, +0.8 and -4.5 dBm on the extracted core
-* S11 of -10.1 dB or lower over the band at every corner
-* unconditionally stable from 0.1 to 40 GHz (Rollett K of 3.2 or more to
-  10 GHz, 4.9 or more from 10 to 40 GHz), and in a package with 1 nH bonds
-  and 0.2 nH on each ground pin
-* 9.4 mW from 1.8 V, 1.62 to 1.98 V, -40 to 105 C
+* 13.3 dB gain at 2.44 GHz, 11.7 dB at the slowest corner
+* 2.1 dB noise figure typical, 2.9 dB at 105 C and 1.62 V
+* +0.4 dBm IIP3 typical and -3.5 dBm at the worst corner on the schematic
+  core, +0.7 and -3.8 dBm on the extracted core
+* S11 of -11.3 dB or lower over the band at every corner
+* unconditionally stable from 0.1 to 40 GHz on its own (Rollett K of 3.0 or
+  more to 10 GHz, 4.7 or more from 10 to 40 GHz)
+* in a package with 1 nH bonds, K of 1.014 or more at four corners with
+  0.1 nH on each ground pin, but 0.885 with 0.2 nH (section 6.4)
+* 10.9 mW from 1.8 V, 1.62 to 1.98 V, -40 to 105 C
 * settles within 1.6 us of the supply reaching 90 %
-* core of 218.1 x 244.0 um, clean in DRC and LVS
-* real-number model for Verilator, within 0.014 dB of the transistors' S21
+* core of 227.2 x 244.0 um, clean in DRC and LVS
+* real-number model for Verilator, within 0.012 dB of the transistors' S21
 
 3. Block diagram and pins
 -------------------------
@@ -46,16 +47,18 @@ corner serves chip simulations.
 ~~~~~~~~~~~~~~~~~
 
 The blocks of the amplifier and their connections are shown below. Ld, Lg
-and Ls are the off-core coils.
+and Ls are the off-core coils. The divider's own tap is bypassed by Cdiv,
+which reaches vcas only through Rdiv, so the damped bypass Cb stays the
+cascode gates' only RF path.
 
 .. code-block:: text
 
               vdd ----+-----------------+------------------+
                       |                 |                  |
                   Ld (2 nH)         cgm_bias          cascode_bias
-                      |   Cret 100 pF   | iref              | vcas (0.65 vdd)
+                      |   Cret 100 pF   | iref              | vcas (0.68 vdd)
           drain ------+---- snubber     |                  +-- 25 ohm -- Cb 5 pF
-            |         C1   100 ohm,     |                  |
+            |         C1   100 ohm,     |                  +-- Rdiv 2.9 kohm -- Cdiv 2.9 pF
             |         |    0.2 pF to    |                  |
             |         |    vss_in       |                  |
             |         +---- tap = rfout (50 ohm)           |
@@ -73,25 +76,28 @@ and Ls are the off-core coils.
 The drawn core lna_core has the following pins, which the chip connects to
 the coils, the reference and the pads.
 
-=======  =========  =========================================================
-Pin      Direction  Function
-=======  =========  =========================================================
-rfac     input      RF input after the gate coil Lg, DC-blocked by Cc (south)
-deg      analog     source of M1, degeneration coil Ls to vss_in (south)
-drain    analog     cascode drain, drain coil Ld to vdd (east)
-tap      output     RF output into 50 ohm, DC-blocked by C1 and C2 (east)
-iref     input      reference current from cgm_bias, 250 uA typical (south)
-vdd      supply     1.8 V rail, 1.62 to 1.98 V (east)
-vss      supply     ground of C2 and Cret, metal only (east)
-vss_in   supply     ground of the input stage, the bypass and the snubber,
-                    and the substrate tie (south)
-=======  =========  =========================================================
+=======  =========  ==========  ====================================================
+Pin      Direction  Position    Function
+=======  =========  ==========  ====================================================
+rfac     input      south, 60   RF input after the gate coil Lg, DC-blocked by Cc
+iref     input      south, 99   reference current from cgm_bias, 280 uA typical
+deg      analog     south, 105  source of M1, degeneration coil Ls to vss_in
+vss_in   supply     south, 115  ground of the input stage, the bypass, the snubber
+                                and the divider, and the substrate tie
+vss      supply     east, 115   ground of C2 and Cret, metal only
+tap      output     east, 134   RF output into 50 ohm, DC-blocked by C1 and C2
+vdd      supply     east, 163   1.8 V rail, 1.62 to 1.98 V
+drain    analog     east, 188   cascode drain, drain coil Ld to vdd
+=======  =========  ==========  ====================================================
 
-The edge of each pin is given in parentheses. The reference cgm_bias has
-three pins (vdd, iref and vss) and sources its current into iref, and its
-vss joins vss_in. The top cell lna of circuit/lna.spice joins the core,
-the coils and the reference, with its own pins rfin, rfout, vdd, vss_in
-and vss.
+The position is the pin label's centre in um, along the south edge from
+the core's south-west corner and along the east edge from its south-east
+corner, as drawn by ``make layout`` in build/layout/lna_core.gds. Drain and
+tap sit well north of the south edge, where Lg and Ls land. The reference
+cgm_bias has three pins (vdd, iref and vss) and sources its current into
+iref, and its vss joins vss_in. The top cell lna of circuit/lna.spice joins
+the core, the coils and the reference, with its own pins rfin, rfout, vdd,
+vss_in and vss.
 
 4. Electrical characteristics
 -----------------------------
@@ -108,112 +114,129 @@ resistor and capacitor values, fast ones with low) and the crossing
 ss_n40C_1v62_low (slow transistors with low passives, the worst case for
 IIP3).
 
-Every figure in the tables of this section is from ``signoff run
-signoff/lna.toml``, with lna_core extracted from its layout (capacitance
-only) and cgm_bias on its schematic, unless the source column says model.
-The model's figures come from the model bench of the same run.
+Every figure in the tables of this section is from one ``signoff run
+signoff/lna.toml``, made on the design of commit db42f8d, with lna_core
+extracted from its layout (capacitance only) and cgm_bias on its schematic,
+unless the source column says model. The model's figures come from the
+model bench of the same run, and the iip3_schematic row of section 4.3
+runs on the schematic core. signoff labels every row of this
+configuration "met on the schematic", because cgm_bias has no layout, and
+the run folders' cells.spice show that the extracted lna_core is what ran.
 
 4.2 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each row of the specification is listed below with its limit.
+Each row of the specification is listed below with its limit. Every one of
+them is met in that run.
 
 =====================================  ===========  ========  ========  ========  ================  =========
 Parameter                              Limit        Min       Typ       Max       Corner of worst   Source
 =====================================  ===========  ========  ========  ========  ================  =========
-S21 at 2.44 GHz (dB)                   >= 10        10.36     12.05     13.14     ss_105C_1v62      extracted
-S21 drift, 1.62 to 1.98 V, -40 to      <= 1.5                 0.32                tt_027C_1v80      extracted
+S21 at 2.44 GHz (dB)                   >= 10        11.74     13.33     14.34     ss_105C_1v62      extracted
+S21 drift, 1.62 to 1.98 V, -40 to      <= 1.5                 0.29                tt_027C_1v80      extracted
 105 C (dB)
-S21 over 20 mismatch samples, sigma    <= 0.5                 0.19                tt_027C_1v80      extracted
+S21 over 20 mismatch samples, sigma    <= 0.5                 0.17                tt_027C_1v80      extracted
 (dB)
-Drift plus 3 sigma (dB)                <= 1.5                 0.90                                  extracted
-NF at 2.44 GHz (dB)                    <= 5.0       1.67      2.41      3.37      ss_105C_1v62      extracted
-S11, 2.400 to 2.484 GHz (dB)           <= -8        -10.60    -10.36    -10.14    ss_n40C_1v62      extracted
-IIP3, two -30 dBm tones at 2.44 and    >= -10       -4.52     +0.77     +0.77     ss_n40C_1v62_low  extracted
+Drift plus 3 sigma (dB)                <= 1.5                 0.79                                  extracted
+NF at 2.44 GHz (dB)                    <= 5.0       1.47      2.09      2.91      ss_105C_1v62      extracted
+S11, 2.400 to 2.484 GHz (dB)           <= -8        -11.99    -11.71    -11.28    ff_n40C_1v98      extracted
+IIP3, two -30 dBm tones at 2.44 and    >= -10       -3.78     +0.66     +0.71     ss_n40C_1v62_low  extracted
 2.46 GHz (dBm)
-Rollett K, 0.1 to 10 GHz, lowest       > 1          3.23      4.07      5.10      ff_n40C_1v98      extracted
-abs(Delta), 0.1 to 10 GHz, highest     < 1          0.9938    0.9941    0.9941    tt_027C_1v80      extracted
-Gain after power-up, -30 dBm (dB)      >= 10        10.34     12.04     13.14     ss_105C_1v62      extracted
-Start-up, supply at 90 % to core       <= 10        0.80      1.13      1.53      ss_105C_1v62      extracted
+Rollett K, 0.1 to 10 GHz, lowest       > 1          3.07      3.85      4.81      ff_n40C_1v98      extracted
+abs(Delta), 0.1 to 10 GHz, highest     < 1          0.9937    0.9941    0.9941    tt_027C_1v80      extracted
+Gain after power-up, -30 dBm (dB)      >= 10        11.72     13.32     14.33     ss_105C_1v62      extracted
+Start-up, supply at 90 % to core       <= 10        0.77      1.09      1.50      ss_105C_1v62      extracted
 current within 1 % (us)
-Supply power, no signal (mW)           <= 12                  9.43                tt_027C_1v80      extracted
-Model S21 against the transistors      <= 0.5       0.0063    0.0063    0.013     ss_n40C_1v62_low  model
+Supply power, no signal (mW)           <= 12                  10.92               tt_027C_1v80      extracted
+Model S21 against the transistors      <= 0.5       0.0060    0.0065    0.012     ss_n40C_1v62_low  model
 (dB)
-SFDR in 20 MHz, stretch (dB)           >= 60                  66.18               tt_027C_1v80      model
-S11 over the band, stretch (dB)        <= -10       -10.60    -10.36    -10.14    ss_n40C_1v62      extracted
+SFDR in 20 MHz, stretch (dB)           >= 60                  66.36               tt_027C_1v80      model
+S11 over the band, stretch (dB)        <= -10       -11.99    -11.71    -11.28    ff_n40C_1v98      extracted
 =====================================  ===========  ========  ========  ========  ================  =========
 
+abs(Delta) is highest at 0.1 GHz, where both ports are nearly reflective.
 The specification asks for IIP3 on schematic transistors. The iip3 row
 above runs on the extracted core, and the iip3_schematic row of section 4.3
-runs the same bench and measurement on the schematic core at every corner.
-The schematic is the lower of the two at every corner, and
-both are worst at ss_n40C_1v62_low. abs(Delta) is highest at 0.1 GHz, where
-both ports are nearly reflective.
+runs the same bench and measurement on the schematic core at every corner
+in the same run. Both are worst at ss_n40C_1v62_low. Neither core is the
+lower at every corner: the schematic reads 0.29 and 0.36 dB lower at
+tt_027C_1v80 and ss_105C_1v62, and the extracted core 0.30 dB lower at
+ss_n40C_1v62_low.
 
-The two are compared below (``signoff sim signoff/lna.toml twotone`` and
-``signoff sim signoff/lna.toml twotone_schematic``, each with ``--corner
-tt_027C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98,ss_n40C_1v62_low
---samples 0 -j 2``).
+The two are compared below, with the core current that each bench's post
+prints, the mean over the two-tone run (run folders twotone/CORNER and
+twotone_schematic/CORNER of the same run). The quiescent current is given
+in section 6.3.
 
 ================  ================  =================  ===========  ============
 Corner            IIP3, extracted   IIP3, schematic    Core (mA),   Core (mA),
                   (dBm)             (dBm)              extracted    schematic
 ================  ================  =================  ===========  ============
-tt_027C_1v80      +0.77             -0.04              4.90         4.92
-ss_105C_1v62      -2.16             -3.30              4.80         4.84
-ss_n40C_1v62      -2.65             -3.41              3.55         3.61
-ff_n40C_1v98      +0.76             +0.45              5.15         5.14
-ss_n40C_1v62_low  -4.52             -4.99              5.02         5.07
+tt_027C_1v80      +0.66             +0.37              5.67         5.69
+ss_105C_1v62      -2.01             -2.38              5.55         5.59
+ss_n40C_1v62      -2.46             -2.45              4.09         4.15
+ff_n40C_1v98      +0.71             +0.74              5.94         5.92
+ss_n40C_1v62_low  -3.78             -3.47              5.81         5.86
 ================  ================  =================  ===========  ============
 
 4.3 Design rows
 ~~~~~~~~~~~~~~~
 
 The sign-off also holds the rows below, whose bounds are the design's own.
-The schematic IIP3 figures are from the ``signoff sim`` runs named in
-section 4.2, not yet from a whole ``signoff run``.
+The S21 budget row holds S21 at every corner to the 11.5 dB that the
+architecture budgets at ss_105C_1v62, 1.5 dB over the specification's
+limit.
 
 =====================================  ===========  ========  ========  ========  ================
 Parameter                              Bound        Min       Typ       Max       Corner of worst
 =====================================  ===========  ========  ========  ========  ================
-Reference after a 1 ms ramp or a dip   >= 125       181.8     252.5     263.5     ss_n40C_1v62
+Reference after a 1 ms ramp or a dip   >= 125       211.9     295.5     309.1     ss_n40C_1v62
 to 0.6 V (uA)
 Start-up current once the loop runs    <= 2         0.15      0.27      0.47      ff_n40C_1v98
 (uA)
-M1 margin over saturation (mV)         >= 50        83.9      257       402       ss_n40C_1v62_low
-Mr2 margin over saturation (mV)        >= 50        297       392       654       ff_n40C_1v98
-M1 margin, worst of 1.62 to 1.98 V     >= 50        65.2      139       153       ss_n40C_1v62_low
+M1 margin over saturation (mV)         >= 50        106       283       436       ss_n40C_1v62_low
+Mr2 margin over saturation (mV)        >= 50        265       366       631       ff_n40C_1v98
+M1 margin, worst of 1.62 to 1.98 V     >= 50        79.2      157       170       ss_n40C_1v62_low
 and -40 to 105 C (mV)
-Mr2 margin, worst of the same sweep    >= 50        193       225       314       ff_n40C_1v98
+Mr2 margin, worst of the same sweep    >= 50        166       198       290       ff_n40C_1v98
 (mV)
-S21, bench supply against a stiff      <= 0.3                 0.078               tt_027C_1v80
+S21, bench supply against a stiff      <= 0.3                 0.077               tt_027C_1v80
 rail (dB)
-Power-up gain against S21 (dB)         <= 0.3                 0.0069              tt_027C_1v80
-Rollett K, 10 to 40 GHz, lowest        > 1          4.94      6.86      9.74      ff_n40C_1v98
-abs(Delta), 10 to 40 GHz, highest      < 1          0.9976    0.9981    0.9984    ss_105C_1v62
-Kick, ringing 30 to 40 ns after a      <= 0.1       9.7e-5    1.06e-4   1.21e-4   ss_n40C_1v62_low
+Power-up gain against S21 (dB)         <= 0.3                 0.0073              tt_027C_1v80
+S21 against the architecture's         >= 11.5      11.74     13.33     14.34     ss_105C_1v62
+budget (dB)
+Rollett K, 10 to 40 GHz, lowest        > 1          4.73      6.37      8.87      ff_n40C_1v98
+abs(Delta), 10 to 40 GHz, highest      < 1          0.9976    0.9980    0.9984    ss_105C_1v62
+Kick, ringing 30 to 40 ns after a      <= 0.1       9.6e-5    1.05e-4   1.21e-4   ss_n40C_1v62_low
 1 mV step over the first 10 ns
-S21 in the package (dB)                >= 10        10.63     12.06     12.86     ss_105C_1v62
-S11 in the package, over the band      <= -8        -12.74    -10.90    -9.43     ss_n40C_1v62
+S21 in the package (dB)                >= 10        12.06     13.31     13.96     ss_105C_1v62
+S11 in the package, over the band      <= -8        -13.86    -13.78    -12.29    ss_105C_1v62
 (dB)
-Rollett K in the package, 0.1 to       > 1          1.004     1.004     1.005     ss_105C_1v62
-40 GHz, lowest
+Rollett K in the package, 0.1 to       > 1          0.885     1.004     1.005     ss_n40C_1v62_low
+40 GHz, lowest (open)
 abs(Delta) in the package, 0.1 to      < 1          0.9997    0.9998    0.9998    ss_105C_1v62
 40 GHz, highest
-NF in the package (dB)                 <= 5.0       1.75      2.52      3.53      ss_105C_1v62
+NF in the package (dB)                 <= 5.0       1.51      2.14      2.98      ss_105C_1v62
 Mirror ratio with diffusion stress     <= 3         0.33      0.43      0.43      tt_027C_1v80
 against without (%)
-IIP3 on the schematic core, two        >= -10       -4.99     -0.04     +0.45     ss_n40C_1v62_low
+IIP3 on the schematic core, two        >= -10       -3.47     +0.37     +0.74     ss_n40C_1v62_low
 -30 dBm tones (dBm)
 =====================================  ===========  ========  ========  ========  ================
+
+Every design row is met except K in the package, which is 0.885 at
+ss_n40C_1v62_low and stands open in signoff/pending (section 6.4). The
+mirror ratio is judged at tt_027C_1v80, ss_n40C_1v62 and ss_105C_1v62 only.
+The reference row reads the bias_start bench's own load, a 22.4/0.15 um
+diode, so its figures are not the reference that the replica takes in the
+amplifier (section 6.3).
 
 4.4 Model figures
 ~~~~~~~~~~~~~~~~~
 
 The model bench prints the following figures of the model at each corner,
-beside the transistors' S21 at the same corner. NF is from the model's
-noise-floor run, and SFDR = 2/3 (IIP3 - MDS) with MDS = -174 dBm/Hz + NF +
-10 log10(20 MHz).
+beside the transistors' S21 at the same corner (command.log of each run
+folder model/CORNER). NF is from the model's noise-floor run, and
+SFDR = 2/3 (IIP3 - MDS) with MDS = -174 dBm/Hz + NF + 10 log10(20 MHz).
 
 ================  =========  =========  ==========  ==========  ======  =========  ===========
 Corner            S21,       S21,       IIP3 (dBm)  P1dB (dBm)  NF      SFDR (dB)  Settling
@@ -221,18 +244,18 @@ Corner            S21,       S21,       IIP3 (dBm)  P1dB (dBm)  NF      SFDR (dB
                   (dB)       istors
                              (dB)
 ================  =========  =========  ==========  ==========  ======  =========  ===========
-tt_027C_1v80      12.053     12.047     +0.68       -8.98       2.40    66.18      1.11
-ss_105C_1v62      10.365     10.356     -1.56       -11.18      3.37    64.04      1.52
-ss_n40C_1v62      10.514     10.508     -2.14       -11.76      2.20    64.43      1.51
-ff_n40C_1v98      13.153     13.145     +0.58       -9.04       1.67    66.60      0.80
-ss_n40C_1v62_low  12.503     12.489     -3.35       -12.95      1.92    63.81      1.08
+tt_027C_1v80      13.333     13.327     +0.63       -9.03       2.08    66.36      1.11
+ss_105C_1v62      11.745     11.736     -1.35       -10.96      2.91    64.49      1.52
+ss_n40C_1v62      11.922     11.916     -2.04       -11.65      1.87    64.72      1.49
+ff_n40C_1v98      14.347     14.339     +0.63       -8.97       1.46    66.77      0.77
+ss_n40C_1v62_low  13.788     13.776     -2.54       -12.14      1.66    64.52      1.06
 ================  =========  =========  ==========  ==========  ======  =========  ===========
 
 The model's IIP3 is the input stage's own, with the drain held at the
-supply. It lies from 0.18 dB below to 1.17 dB above the transistors'
-twotone bench, the most at ss_n40C_1v62_low, because the tank's swing adds
-its own distortion. Its P1dB follows from the cubic term at about 9.6 dB
-below IIP3.
+supply. It lies from 0.08 dB below to 1.24 dB above the transistors'
+twotone bench on the extracted core, the most at ss_n40C_1v62_low, because
+the tank's swing adds its own distortion. Its P1dB follows from the cubic
+term at about 9.6 dB below IIP3.
 
 5. Typical curves
 -----------------
@@ -256,14 +279,15 @@ Noise figure against frequency at the five corners.
 
 Output power of one tone, and of each of two tones with their
 third-order product, against input power per tone, from the model at
-typical. The model's IIP3 is +0.68 dBm and its P1dB -8.95 dBm
+typical. The model's IIP3 is +0.63 dBm and its P1dB -8.99 dBm
 (runs/linearity.md). Above P1dB the curves show the model's saturation,
 not the transistors'.
 
 .. image:: plots/powerup.png
 
 Supply voltage, core current and output from a 0 V supply at typical. The
-core current settles within 1 % 1.13 us after the supply reaches 90 %.
+core current settles within 1 % of its final 5.63 mA 1.09 us after the
+supply reaches 90 %, and the supply takes 10.92 mW.
 
 .. image:: plots/stability.png
 
@@ -275,7 +299,8 @@ Noise circles are not drawn, because the benches give no noise parameters.
 
 NF, gain, IIP3, Rollett K and SFDR against source impedance at typical, on
 the schematic of the first drawing of the core (``make sweep``), which was
-not run again on the second. 50 + j0 ohm is the point chosen.
+not run again on the second or third drawing. 50 + j0 ohm is the point
+chosen.
 
 .. image:: plots/lna_core_layout.png
 
@@ -303,33 +328,67 @@ drain  Ld to vdd     2         8            3.83
 =====  ============  ========  ===========  ==============
 
 The core's deg bus adds about 0.04 nH in series with Ls, which lna.spice
-carries as an estimate. Lg and Ld leave the core on different edges.
-Coupling between them lowers S21 and K. At k = 0.05, S21 falls from 12.05
-to 10.71 dB and K from 4.07 to 1.37 at typical, and band S11 reaches
--8.49 dB at ff_n40C_1v98 (``make coupling``, runs/coupling.md). The extra capacitance that each coil pin takes
-(runs/coil_margin.md) was measured on the first drawing, with Lg at 6 nH
-and Ls at 0.41 nH, and was not run again on this one.
+carries as an estimate. Lg and Ld leave the core on different edges, while
+Ls lands beside Lg on the south edge. lna.spice couples Lg to Ld by the
+parameter coil_coupling and Lg to Ls by coil_coupling_ls (k, zero by
+default). ``make coupling`` swept each from 0 to 0.05 with the other at
+zero, at tt_027C_1v80 and ff_n40C_1v98 on the extracted core
+(runs/coupling.md), with the dots at the rfin end of Lg, the drain end of
+Ld and the deg end of Ls. The figures at k = 0.05 are compared with those
+at k = 0 below.
+
+=====================  ================  ==========  ==========  ===========  ===========
+Coupling at k = 0.05   Corner            S21 (dB)    S11, band   K, 0.1 to    K, 10 to
+                                                     (dB)        10 GHz       40 GHz
+=====================  ================  ==========  ==========  ===========  ===========
+none                   tt_027C_1v80      13.33       -11.71      3.85         6.37
+Lg to Ld               tt_027C_1v80      11.93       -12.30      1.30         3.35
+Lg to Ls               tt_027C_1v80      12.91       -14.41      3.92         5.61
+none                   ff_n40C_1v98      14.34       -11.28      3.07         4.73
+Lg to Ld               ff_n40C_1v98      13.30       -10.33      1.21         2.73
+Lg to Ls               ff_n40C_1v98      13.87       -13.72      3.09         4.21
+=====================  ================  ==========  ==========  ===========  ===========
+
+Coupling of Lg to Ld costs the most. It lowers S21 by 1.4 dB at typical
+and K below 10 GHz to 1.21 at ff_n40C_1v98, so Ld should be placed away
+from Lg. Coupling of Lg to Ls lowers S21 by about 0.4 dB and improves the
+band's S11, and K below 10 GHz stays near its uncoupled value. Coupling of
+the other sign (one coil wound the other way) was not run. The extra
+capacitance that each coil pin takes (runs/coil_margin.md) was measured on
+the first drawing, with Lg at 6 nH and Ls at 0.41 nH, and was not run
+again since.
 
 6.2 Supply and bypass
 ~~~~~~~~~~~~~~~~~~~~~
 
 The core holds 100 pF of stacked MIM capacitance (Cret) from vdd to vss,
 which returns the tank's RF current. Every figure was taken with 1 nH and
-0.5 ohm of supply wiring. Against a stiff rail S21 moves by 0.078 dB at
-typical (the supply_return row) and by 0.208 dB at ss_105C_1v62_low
+0.5 ohm of supply wiring. Against a stiff rail S21 moves by 0.077 dB at
+typical (the supply_return row) and by 0.206 dB at ss_105C_1v62_low
 (``signoff sim crossings/crossings.toml sparam --corner
-tt_027C_1v80,ss_105C_1v62_low --samples 0``). Supply wiring of more than
-1 nH should be checked with the sparam bench.
+tt_027C_1v80,ss_105C_1v62_low --samples 0 -j 1``, on the same design).
+Supply wiring of more than 1 nH should be checked with the sparam bench.
 
 6.3 Bias
 ~~~~~~~~
 
-cgm_bias sources 250 uA at typical into iref, where the replica sets the
-input device's gate through the 20 kohm choke, and the core draws 4.9 mA.
-The reference starts from its own start-up after a 1 us or a 1 ms supply
-ramp and after a dip to 0.6 V, and there is no enable pin. The core
-current follows the reference over corners, 3.7 mA at ss_n40C_1v62 and
-5.4 mA at ff_n40C_1v98.
+cgm_bias is trimmed to source 280 uA into iref at typical, where the
+replica sets the input device's gate through the 20 kohm choke. The core
+then draws 5.63 mA at rest, 20 times the reference through the 1:20
+mirror. The reference starts from its own start-up after a 1 us or a 1 ms
+supply ramp and after a dip to 0.6 V, and there is no enable pin. The core
+current follows the reference over corners. The quiescent core current of
+the drift bench in ``signoff run signoff/lna.toml`` is listed below.
+
+================  ===============
+Corner            Core (mA)
+================  ===============
+tt_027C_1v80      5.63
+ss_105C_1v62      5.52
+ss_n40C_1v62      4.04
+ff_n40C_1v98      5.89
+ss_n40C_1v62_low  5.77
+================  ===============
 
 6.4 Package and grounds
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -341,21 +400,44 @@ below are from its run in ``signoff run signoff/lna.toml``.
 ==================  ===========  ========  ========  ========  ================
 Parameter           Bound        Min       Typ       Max       Corner of worst
 ==================  ===========  ========  ========  ========  ================
-S21 (dB)            >= 10        10.63     12.06     12.86     ss_105C_1v62
-S11, band (dB)      <= -8        -12.74    -10.90    -9.43     ss_n40C_1v62
-Rollett K, 0.1 to   > 1          1.004     1.004     1.005     ss_105C_1v62
-40 GHz
+S21 (dB)            >= 10        12.06     13.31     13.96     ss_105C_1v62
+S11, band (dB)      <= -8        -13.86    -13.78    -12.29    ss_105C_1v62
+Rollett K, 0.1 to   > 1          0.885     1.004     1.005     ss_n40C_1v62_low
+40 GHz (open)
 abs(Delta), 0.1 to  < 1          0.9997    0.9998    0.9998    ss_105C_1v62
 40 GHz
-NF (dB)             <= 5.0       1.75      2.52      3.53      ss_105C_1v62
+NF (dB)             <= 5.0       1.51      2.14      2.98      ss_105C_1v62
 ==================  ===========  ========  ========  ========  ================
 
-K approaches 1 from above at 40 GHz, where the pads and bonds make both
-ports nearly lossless reflections. The amplifier needs 0.2 nH or less on
-each ground pin. With 0.3 nH on each, K falls to 0.82 at ff_n40C_1v98,
-and with 0.5 nH to 0.06 at typical (``signoff sim signoff/lna.toml package
---corner tt_027C_1v80,ff_n40C_1v98,ss_105C_1v62 --samples 0 --at
-lground=0.3n,0.5n``).
+With 0.2 nH on each ground pin the amplifier is not unconditionally stable
+in the package. K is 0.885 at 4.15 GHz at ss_n40C_1v62_low, and the row
+stands open in signoff/pending. The third drawing's lower gate wiring
+capacitance and its higher core current raise the gain around the loop
+that the two ground bonds close. At the other four corners K is lowest at
+40 GHz, where the pads and bonds make both ports nearly lossless
+reflections, but ff_n40C_1v98 shows the same dip, to 1.05 at 4.12 GHz
+(scikit-rf on the run's lna.s2p files).
+
+The ground bonds were swept at four corners (``signoff sim
+signoff/lna.toml package --corner
+tt_027C_1v80,ff_n40C_1v98,ss_105C_1v62,ss_n40C_1v62_low --samples 0 --at
+lground=0.1n,0.3n -j 3``, on the same design). Its lowest K from 0.1 to
+40 GHz is given below.
+
+================  ==============  ==============
+Corner            K, 0.1 nH       K, 0.3 nH
+================  ==============  ==============
+tt_027C_1v80      1.017           0.713
+ss_105C_1v62      1.014           1.002
+ff_n40C_1v98      1.021           0.415
+ss_n40C_1v62_low  1.018           0.534
+================  ==============  ==============
+
+The amplifier therefore needs 0.1 nH or less on each ground pin. At
+0.1 nH the other package figures stay within their bounds at these four
+corners, with S21 of 11.98 dB or more, band S11 of -11.52 dB or lower and
+NF of 2.95 dB or less, all worst at ss_105C_1v62. ss_n40C_1v62 was not run
+at 0.1 nH.
 
 7. Real-number model
 --------------------
@@ -407,24 +489,25 @@ number. It must not be clocked at time 0.
 
 The model bench writes the parameter file lna_model.params into its run
 folder, build/signoff/lna/spec/model/CORNER/ under ``signoff run
-signoff/lna.toml``. The files of that run hold the values below.
+signoff/lna.toml``. The files of the run of section 4 hold the values
+below.
 
 =============  ============  ============  ============  ============  ================
 Parameter      tt_027C_1v80  ss_105C_1v62  ss_n40C_1v62  ff_n40C_1v98  ss_n40C_1v62_low
 =============  ============  ============  ============  ============  ================
-gm_s (mS)      55.21         48.51         49.19         64.25         57.88
-gm_deg         62.1          59.5          59.0          64.6          61.3
-input_f_hz     2.118e9       2.118e9       2.111e9       2.130e9       2.122e9
-input_q        1.302         1.339         1.335         1.266         1.291
-zt_ohm         45.84         45.51         45.64         43.71         44.92
-zt_deg         21.4          7.2           7.3           35.5          33.6
-tank_f_hz      2.552e9       2.446e9       2.447e9       2.665e9       2.644e9
-tank_q         2.742         2.611         2.620         2.875         2.926
-ip3_current_a  0.03736       0.02421       0.02315       0.03809       0.02280
-noise_v2_hz    4.769e-19     7.109e-19     4.099e-19     3.082e-19     3.618e-19
+gm_s (mS)      50.61         44.63         45.31         57.02         52.41
+gm_deg         61.4          59.1          58.2          63.0          60.4
+input_f_hz     2.139e9       2.142e9       2.132e9       2.140e9       2.144e9
+input_q        1.206         1.250         1.243         1.167         1.196
+zt_ohm         45.86         43.32         43.54         45.74         46.67
+zt_deg         9.4           -4.5          -4.2          24.1          21.8
+tank_f_hz      2.446e9       2.344e9       2.348e9       2.552e9       2.534e9
+tank_q         2.689         2.550         2.562         2.813         2.855
+ip3_current_a  0.03430       0.02423       0.02272       0.03892       0.02482
+noise_v2_hz    4.930e-19     7.608e-19     4.305e-19     3.208e-19     3.729e-19
 bias_on_v      1.620         1.458         1.458         1.782         1.458
-bias_delay_s   409e-9        627e-9        657e-9        244e-9        554e-9
-bias_tau_s     145e-9        188e-9        176e-9        111e-9        110e-9
+bias_delay_s   410e-9        627e-9        649e-9        244e-9        552e-9
+bias_tau_s     151e-9        194e-9        182e-9        114e-9        111e-9
 =============  ============  ============  ============  ============  ================
 
 carrier_hz is 2.44e9 at every corner. A parameter file for one corner is
@@ -460,25 +543,48 @@ assumed to be a 50 ohm load.
 8. Verification status
 ----------------------
 
-Both configurations were run whole with ``signoff run``. The release bars
-were not run on the second drawing, because an item is pending.
+Both configurations were run whole with ``signoff run``, signoff/lna.toml
+on the design of commit db42f8d and signoff/lna_core.toml on the same
+design files. The release bars were not run, because items are open. The
+verdicts are listed below.
 
 =======================  ===============  ==================================================
 Configuration            Verdict          Checks
 =======================  ===============  ==================================================
-signoff/lna_core.toml    SIGNOFF PASS     DRC (KLayout deck and Magic's full rules), LVS,
-                                          core_s21 on the extracted core at four corners
-                                          (worst 10.36 dB), layout fault caught by LVS
-signoff/lna.toml         SIGNOFF OPEN     every row of section 4 and section 6.4 at five
-                                          corners with lna_core extracted, mismatch run of
-                                          20 samples, two goals, circuit fault and open
-                                          bypass caught by s21, model fault caught by
-                                          model_s21, open bypass not caught by kick
+signoff/lna_core.toml    SIGNOFF PASS     DRC (KLayout deck and Magic's full rules), LVS
+                                          (87 devices and 8 ports), extraction (5,610 fF
+                                          of wiring), core_s21 on the extracted core at
+                                          the four locked corners (worst 11.74 dB at
+                                          ss_105C_1v62), and both layout faults
+                                          (replica_cascode_via_missing and
+                                          divider_resistor_shorted) caught by LVS
+signoff/lna.toml         SIGNOFF OPEN     32 of 33 spec items at five corners with
+                                          lna_core extracted, with the mismatch run of
+                                          20 samples (package_k missed), both goals, and
+                                          3 of 4 faults (bypass_open_kick not caught)
 =======================  ===============  ==================================================
 
-signoff/pending holds one item: the open cascode bypass leaves the
-amplifier stable, so the kick row, which looks for ringing, does not
-catch it. Every row of the specification is met. The model's
-testbench passes in Verilator (``make model``). DRC's antenna and density
-rules are not run, the extraction holds capacitance only, and cgm_bias is
-simulated from its schematic because it is not drawn.
+SIGNOFF OPEN is not a sign-off. The run of signoff/lna.toml leaves the
+following open, each listed in signoff/pending:
+
+* package_k. K in the package is 0.885 at 4.15 GHz at ss_n40C_1v62_low
+  with 0.2 nH on each ground pin (section 6.4). With 0.1 nH it is 1.018
+  there, and the row stays open until the package's ground loop is
+  removed.
+* bypass_open_kick. With the cascode bypass left open the core stays
+  stable (kick ratio 9.3e-5 to 1.2e-4 over the five corners), so the kick
+  row has no ringing to catch. The same slip fails s21 (8.61 dB at
+  ss_105C_1v62) under bypass_open_s21.
+* divider_resistor_shorted_k40. This fault entry was added to
+  signoff/lna.toml after the run and has not yet been run by a whole
+  ``signoff run``. The extraction holds capacitance only and shows Cdiv as
+  a ground on vcas, so k_factor_40g is not expected to catch it. LVS of
+  lna_core catches the slip (divider_resistor_shorted above).
+
+Every row of the specification is met in that run, and so is every design
+row except package_k. Of the planted faults, the exchanged core pins and
+the open bypass are caught by s21 (the open bypass at 8.61 dB at
+ss_105C_1v62), and the drain coil to ground by model_s21. The model's
+testbench passes in Verilator (``make model``). DRC's antenna
+and density rules are not run, the extraction holds capacitance only, and
+cgm_bias is simulated from its schematic because it is not drawn.

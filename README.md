@@ -52,7 +52,7 @@ bias (cgm_bias) sit outside it, in the top cell lna (pins rfin, rfout,
 vdd, vss_in and vss). The core has two grounds: vss_in, beside deg, for
 Ls's return, the input stage, the substrate and the cascode bypass, and
 vss, on the output edge, for C2 and Cret. Each ground pin needs a bond of
-0.2 nH or less.
+0.1 nH or less (section 2).
 
 | File | Contents |
 |---|---|
@@ -72,83 +72,89 @@ vss, on the output edge, for C2 and Cret. Each ground pin needs a bond of
 
 ## 2. Results
 
-The figures are from `signoff run signoff/lna.toml`, the run that CI
-makes, with lna_core extracted from its layout (capacitance only) and
-cgm_bias on its schematic. Corners are the four locked ones and
+The figures are from one `signoff run signoff/lna.toml`, made on the design
+of commit db42f8d, with lna_core extracted from its layout (capacitance
+only) and cgm_bias on its schematic. Corners are the four locked ones and
 ss_n40C_1v62_low (slow transistors, low passives), the worst crossing for
 IIP3. The model rows are marked (model), with the model's parameters taken
-from block simulations of the extracted core in the same run. The
-schematic-only runs were not repeated for the second drawing of the core.
+from block simulations of the extracted core in the same run. Every row of
+the specification is met.
 
 | Row | Limit | Typical | Worst | Worst corner |
 |---|---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 12.05 dB | 10.36 dB | ss_105C_1v62 |
-| NF at 2.44 GHz | at most 5.0 dB | 2.41 dB | 3.37 dB | ss_105C_1v62 |
-| S11, 2.400 to 2.484 GHz | at most -8 dB | -10.36 dB | -10.14 dB | ss_n40C_1v62 |
-| IIP3 | at least -10 dBm | +0.77 dBm | -4.52 dBm | ss_n40C_1v62_low |
-| Rollett K, 0.1 to 10 GHz | above 1 | 4.07 | 3.23 | ff_n40C_1v98 |
+| S21 at 2.44 GHz | at least 10 dB | 13.33 dB | 11.74 dB | ss_105C_1v62 |
+| NF at 2.44 GHz | at most 5.0 dB | 2.09 dB | 2.91 dB | ss_105C_1v62 |
+| S11, 2.400 to 2.484 GHz | at most -8 dB | -11.71 dB | -11.28 dB | ff_n40C_1v98 |
+| IIP3 | at least -10 dBm | +0.66 dBm | -3.78 dBm | ss_n40C_1v62_low |
+| Rollett K, 0.1 to 10 GHz | above 1 | 3.85 | 3.07 | ff_n40C_1v98 |
 | Delta, 0.1 to 10 GHz | below 1 | 0.994 | 0.994 | tt_027C_1v80 |
-| S21 drift, supply and temperature | at most 1.5 dB | 0.32 dB | | tt_027C_1v80 |
-| S21 sigma over 20 mismatch samples | at most 0.5 dB | 0.19 dB | | tt_027C_1v80 |
-| Drift plus three sigma | at most 1.5 dB | 0.90 dB | | |
-| Gain after power-up | at least 10 dB | 12.04 dB | 10.34 dB | ss_105C_1v62 |
-| Start-up | at most 10 us | 1.13 us | 1.53 us | ss_105C_1v62 |
-| Supply power | at most 12 mW | 9.43 mW | | tt_027C_1v80 |
-| Model S21 against the transistors (model) | at most 0.5 dB | 0.0063 dB | 0.013 dB | ss_n40C_1v62_low |
-| SFDR in 20 MHz, stretch (model) | at least 60 dB | 66.18 dB | | tt_027C_1v80 |
-| S11 over the band, stretch | at most -10 dB | -10.36 dB | -10.14 dB | ss_n40C_1v62 |
+| S21 drift, supply and temperature | at most 1.5 dB | 0.29 dB | | tt_027C_1v80 |
+| S21 sigma over 20 mismatch samples | at most 0.5 dB | 0.17 dB | | tt_027C_1v80 |
+| Drift plus three sigma | at most 1.5 dB | 0.79 dB | | |
+| Gain after power-up | at least 10 dB | 13.32 dB | 11.72 dB | ss_105C_1v62 |
+| Start-up | at most 10 us | 1.09 us | 1.50 us | ss_105C_1v62 |
+| Supply power | at most 12 mW | 10.92 mW | | tt_027C_1v80 |
+| Model S21 against the transistors (model) | at most 0.5 dB | 0.0065 dB | 0.012 dB | ss_n40C_1v62_low |
+| SFDR in 20 MHz, stretch (model) | at least 60 dB | 66.36 dB | | tt_027C_1v80 |
+| S11 over the band, stretch | at most -10 dB | -11.71 dB | -11.28 dB | ff_n40C_1v98 |
 
 The project adds rows of its own to the same run, with bounds that are the
-design's rather than the specification's.
+design's rather than the specification's. All are met except K in the
+package.
 
 | Row | Bound | Typical | Worst | Worst corner |
 |---|---|---|---|---|
-| Reference after a 1 ms ramp or a dip to 0.6 V | at least 125 uA | 252 uA | 182 uA | ss_n40C_1v62 |
+| Reference after a 1 ms ramp or a dip to 0.6 V | at least 125 uA | 295 uA | 212 uA | ss_n40C_1v62 |
 | Start-up current once the loop runs | at most 2 uA | 0.27 uA | 0.47 uA | ff_n40C_1v98 |
-| M1 margin over saturation | at least 50 mV | 257 mV | 84 mV | ss_n40C_1v62_low |
-| Mr2 margin over saturation | at least 50 mV | 392 mV | 297 mV | ff_n40C_1v98 |
-| M1 margin, worst of the drift sweep | at least 50 mV | 139 mV | 65 mV | ss_n40C_1v62_low |
-| Mr2 margin, worst of the drift sweep | at least 50 mV | 225 mV | 193 mV | ff_n40C_1v98 |
-| S21, bench supply against a stiff rail | at most 0.3 dB | 0.078 dB | | tt_027C_1v80 |
-| Power-up gain against S21 | at most 0.3 dB | 0.0069 dB | | tt_027C_1v80 |
-| Rollett K, 10 to 40 GHz | above 1 | 6.86 | 4.94 | ff_n40C_1v98 |
+| M1 margin over saturation | at least 50 mV | 283 mV | 106 mV | ss_n40C_1v62_low |
+| Mr2 margin over saturation | at least 50 mV | 366 mV | 265 mV | ff_n40C_1v98 |
+| M1 margin, worst of the drift sweep | at least 50 mV | 157 mV | 79 mV | ss_n40C_1v62_low |
+| Mr2 margin, worst of the drift sweep | at least 50 mV | 198 mV | 166 mV | ff_n40C_1v98 |
+| S21, bench supply against a stiff rail | at most 0.3 dB | 0.077 dB | | tt_027C_1v80 |
+| Power-up gain against S21 | at most 0.3 dB | 0.0073 dB | | tt_027C_1v80 |
+| S21 against the architecture's 11.5 dB budget | at least 11.5 dB | 13.33 dB | 11.74 dB | ss_105C_1v62 |
+| Rollett K, 10 to 40 GHz | above 1 | 6.37 | 4.73 | ff_n40C_1v98 |
 | Delta, 10 to 40 GHz | below 1 | 0.998 | 0.998 | ss_105C_1v62 |
-| Kick, late over early ringing | at most 0.1 | 1.06e-4 | 1.21e-4 | ss_n40C_1v62_low |
-| S21 in the package | at least 10 dB | 12.06 dB | 10.63 dB | ss_105C_1v62 |
-| S11 in the package, over the band | at most -8 dB | -10.90 dB | -9.43 dB | ss_n40C_1v62 |
-| Rollett K in the package, 0.1 to 40 GHz | above 1 | 1.004 | 1.004 | ss_105C_1v62 |
+| Kick, late over early ringing | at most 0.1 | 1.05e-4 | 1.21e-4 | ss_n40C_1v62_low |
+| S21 in the package | at least 10 dB | 13.31 dB | 12.06 dB | ss_105C_1v62 |
+| S11 in the package, over the band | at most -8 dB | -13.78 dB | -12.29 dB | ss_105C_1v62 |
+| Rollett K in the package, 0.1 to 40 GHz (open) | above 1 | 1.004 | 0.885 | ss_n40C_1v62_low |
 | Delta in the package, 0.1 to 40 GHz | below 1 | 0.9998 | 0.9998 | ss_105C_1v62 |
-| NF in the package | at most 5.0 dB | 2.52 dB | 3.53 dB | ss_105C_1v62 |
+| NF in the package | at most 5.0 dB | 2.14 dB | 2.98 dB | ss_105C_1v62 |
 | Mirror ratio under diffusion stress | at most 3 % | 0.43 % | 0.43 % | tt_027C_1v80 |
-| IIP3 on the schematic core | at least -10 dBm | -0.04 dBm | -4.99 dBm | ss_n40C_1v62_low |
-
-In the package K approaches 1 from above at 40 GHz, where the pads and
-bonds make both ports nearly lossless reflections. The package bench's
-ground bonds are 0.2 nH, and with 0.3 nH K falls to 0.82 at ff_n40C_1v98
-(`signoff sim signoff/lna.toml package --corner
-tt_027C_1v80,ff_n40C_1v98,ss_105C_1v62 --samples 0 --at
-lground=0.3n,0.5n`), so each ground pin needs 0.2 nH or less.
+| IIP3 on the schematic core | at least -10 dBm | +0.37 dBm | -3.47 dBm | ss_n40C_1v62_low |
 
 The specification holds IIP3 on schematic transistors, and the iip3 row
-runs on the extracted core, so the iip3_schematic row holds the same bench
-on the schematic core. Its figures above are from `signoff sim
-signoff/lna.toml twotone_schematic --corner
-tt_027C_1v80,ss_105C_1v62,ss_n40C_1v62,ff_n40C_1v98,ss_n40C_1v62_low
---samples 0 -j 2`, not yet from a whole `signoff run`.
+runs on the extracted core, so the iip3_schematic row runs the same bench
+on the schematic core in the same run. Both are worst at ss_n40C_1v62_low,
+where the extracted core reads 0.30 dB lower.
 
-The drawn core measures 218.1 x 244.0 um (53,219 um2), and its extraction
-holds 5,531 fF of wiring capacitance (`signoff run
+In the package K is 0.885 at 4.15 GHz at ss_n40C_1v62_low, with the
+bench's 0.2 nH on each ground pin. With 0.1 nH on each it is 1.014 or more
+at tt_027C_1v80, ss_105C_1v62, ff_n40C_1v98 and ss_n40C_1v62_low, and with
+0.3 nH it falls to 0.415 at ff_n40C_1v98 (`signoff sim signoff/lna.toml
+package --corner tt_027C_1v80,ff_n40C_1v98,ss_105C_1v62,ss_n40C_1v62_low
+--samples 0 --at lground=0.1n,0.3n -j 3`), so each ground pin needs
+0.1 nH or less. The package_k row stays open in signoff/pending until the
+package's ground loop is removed.
+
+The drawn core measures 227.2 x 244.0 um (55,439 um2), and its extraction
+holds 5,610 fF of wiring capacitance (`signoff run
 signoff/lna_core.toml`). The same run passes DRC, LVS, core_s21 at the
-four locked corners (worst 10.36 dB at ss_105C_1v62) and its layout
-fault, and ends in SIGNOFF PASS. In `signoff run signoff/lna.toml` every
-row and both goals pass, and three of the four faults are caught: the
-exchanged core pins by s21, the open cascode bypass by s21 (7.22 dB at
+four locked corners (worst 11.74 dB at ss_105C_1v62) and both of its
+layout faults, and ends in SIGNOFF PASS.
+
+`signoff run signoff/lna.toml` passes 32 of its 33 spec items, with
+package_k missed, and both goals. It catches three of its four faults: the
+exchanged core pins by s21, the open cascode bypass by s21 (8.61 dB at
 ss_105C_1v62) and the grounded drain coil by model_s21. The open bypass
-leaves the amplifier stable, so the kick row does not catch it, and that
-fault entry stands in signoff/pending. The run therefore ends in SIGNOFF
-OPEN, which is not a sign-off. The datasheet
-(doc/datasheet.rst) gives every figure with its run, the model's
-parameters at each corner and the typical curves.
+leaves the amplifier stable (kick ratio 9.3e-5 to 1.2e-4), so the kick row
+does not catch it, and that fault entry stands in signoff/pending. The
+entry divider_resistor_shorted_k40 was added to signoff/lna.toml after
+this run and has not been run by a whole `signoff run`, and it stands in
+signoff/pending as well. The run therefore ends in SIGNOFF OPEN, which is
+not a sign-off. The datasheet (doc/datasheet.rst) gives every figure with
+its run, the model's parameters at each corner and the typical curves.
 
 ## 3. Tools
 

@@ -12,12 +12,12 @@ runs/linearity.csv holds the sweep. The extrapolated lines are fitted over the l
 
 | Figure | Value |
 |---|---|
-| small-signal gain, from the sweep | 12.03 dB |
-| IIP3, crossing of the extrapolated lines | +0.68 dBm |
-| P1dB, input | -8.95 dBm |
-| model_s21_db of the model bench | 12.05 dB |
-| model_iip3_dbm of the model bench (-30 dBm tones) | +0.68 dBm |
-| model_p1db_dbm of the model bench | -8.98 dBm |
-| s21_transistor_db of the model bench | 12.05 dB |
+| small-signal gain, from the sweep | 13.31 dB |
+| IIP3, crossing of the extrapolated lines | +0.63 dBm |
+| P1dB, input | -8.99 dBm |
+| model_s21_db of the model bench | 13.33 dB |
+| model_iip3_dbm of the model bench (-30 dBm tones) | +0.63 dBm |
+| model_p1db_dbm of the model bench | -9.03 dBm |
+| s21_transistor_db of the model bench | 13.33 dB |
 
 The model's cubic holds its output at the peak of the cubic beyond that input, so the curves above P1dB show the model's saturation, not the transistors'.
