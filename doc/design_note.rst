@@ -286,8 +286,8 @@ cap_mim_m3_2 from the same corner, the lower unit contacted on its west
 side and the upper on its east side. The two share the metal 4 plate on
 vdd, and vss joins the lower bottom plate to the upper top plate by via 4
 outside each stack. Cret keeps its 100 pF in about half the area of the
-first drawing's 55 single units. supply_return is 0.078 dB at typical and
-0.208 dB at ss_105C_1v62_low (``signoff sim crossings/crossings.toml
+first drawing's 55 single units. supply_return is 0.077 dB at typical and
+0.206 dB at ss_105C_1v62_low (``signoff sim crossings/crossings.toml
 sparam --corner tt_027C_1v80,ss_105C_1v62_low --samples 0``).
 
 4.6 What the extraction moved
@@ -389,8 +389,8 @@ S21, IIP3, P1dB, NF and the settling time, simulates the whole LNA's S21 on
 transistors at the same corner, and prints s21_error_db and
 sfdr_db = 2/3 (IIP3 - MDS), with MDS = -174 dBm/Hz + NF + 10 log10(20 MHz)
 as in the paper of section 3. At typical it prints an S21 error of
-0.0063 dB, a model S21 of 12.05 dB, IIP3 +0.68 dBm, NF 2.40 dB and SFDR
-66.2 dB, and the largest error over the five corners is 0.013 dB at
+0.0065 dB, a model S21 of 13.33 dB, IIP3 +0.63 dBm, NF 2.08 dB and SFDR
+66.4 dB, and the largest error over the five corners is 0.012 dB at
 ss_n40C_1v62_low (``signoff run signoff/lna.toml``).
 
 5.3 What the model leaves out
@@ -398,7 +398,7 @@ ss_n40C_1v62_low (``signoff run signoff/lna.toml``).
 
 The third-order term is the input stage's, with the drain held, so the
 tank's own swing adds no distortion in the model. The transistors' twotone
-bench reads +0.77 dBm at typical against the block's +0.65 dBm. Input and
+bench reads +0.66 dBm at typical against the block's +0.63 dBm. Input and
 output match, reverse gain and the start-up waveform are not modelled, and
 the bias state scales the gain linearly while it settles. Noise is white
 at the source and shaped by the two band shapes.
@@ -410,7 +410,7 @@ tests/faults/drain_coil_to_ground.patch puts the tank's supply pin on vss
 in the top cell, a slip on one instance line. The transistors lose their
 drain voltage and their S21 collapses, while the input-stage block holds
 the drain at the supply itself and the tank block writes its own instance
-line, so the model keeps its gain. model_s21 then reads 27.2 to 29.7 dB
+line, so the model keeps its gain. model_s21 then reads 28.3 to 30.8 dB
 over the five corners (the faults check of
 ``signoff run signoff/lna.toml``). A pytest
 holds each block deck's instances equal to the top cell's, so that the

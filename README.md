@@ -189,7 +189,7 @@ The project needs:
 | `make coupling` | sparam at tt_027C_1v80 and ff_n40C_1v98 with Lg to Ld and, apart, Lg to Ls coupling k from 0 to 0.05 on the extracted core, writes runs/coupling.md |
 | `make gate-capacitance` | probe extractions of one island pair, one drawn feature a step, for the second and the current drawing, writes runs/gate_capacitance.md |
 | `make cputime` | CPU time of each bench, writes runs/bench_cpu.md |
-| `make coil-margin` | largest extra capacitance at each coil pin for which S11 and S21 meet their rows, writes runs/coil_margin.md (its record is from the first drawing; the script reads coil values that are now parameters of lna.spice and has not been run on the second) |
+| `make coil-margin` | largest extra capacitance at each coil pin for which S11 and S21 meet their rows, writes runs/coil_margin.md (its record is from the first drawing; the script reads coil values that are now parameters of lna.spice and has not been run on the second or the third) |
 | `make linearity` | compression and IM3 against input power from the model at typical, writes runs/linearity.csv and runs/linearity.md |
 | `make plots` | the datasheet's typical curves in doc/plots/ from its own run (after `make linearity`) |
 
