@@ -588,7 +588,10 @@ run is named.
        11.74 dB at ss_105C_1v62 and 11.74 to 14.34 dB over the five
        corners, so s21_margin is met. headroom_m1_sweep is 79.2 mV at
        ss_n40C_1v62_low and headroom_mr2_sweep 165.9 mV at ff_n40C_1v98.
-       At the crossing ff_105C_1v98_high Mr2 keeps 115.0 mV.
+       Over the nine crossings Mr2 keeps 115.0 mV or more (fast, high
+       passives) and M1 79.2 mV or more (slow, low passives), and S21 is
+       12.04 dB or more. Supply power reaches 14.13 mW at
+       ss_105C_1v62_low, where the specification does not bound it.
      - Rows s21, s21_margin, power, headroom_m1_sweep and
        headroom_mr2_sweep. ``signoff sim crossings/crossings.toml drift
        --corner ff_105C_1v98_high --samples 0``. make crossings
