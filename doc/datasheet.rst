@@ -390,6 +390,12 @@ ff_n40C_1v98      5.89
 ss_n40C_1v62_low  5.77
 ================  ===============
 
+The specification bounds supply power at typical only, where it is
+10.92 mW. Over the nine crossings of passives, supply and temperature
+that ``make crossings`` runs (runs/crossings.md) it ranges from 7.08 mW at
+ff_n40C_1v62_high to 14.13 mW at ss_105C_1v62_low, where low resistors
+raise the reference.
+
 6.4 Package and grounds
 ~~~~~~~~~~~~~~~~~~~~~~~
 
