@@ -115,7 +115,7 @@ ss_n40C_1v62_low (slow transistors with low passives, the worst case for
 IIP3).
 
 Every figure in the tables of this section is from one ``signoff run
-signoff/lna.toml``, made on the design of commit db42f8d, with lna_core
+signoff/lna.toml`` on the third drawing of the core, with lna_core
 extracted from its layout (capacitance only) and cgm_bias on its schematic,
 unless the source column says model. The model's figures come from the
 model bench of the same run, and the iip3_schematic row of section 4.3
@@ -549,9 +549,8 @@ assumed to be a 50 ohm load.
 8. Verification status
 ----------------------
 
-Both configurations were run whole with ``signoff run``, signoff/lna.toml
-on the design of commit db42f8d and signoff/lna_core.toml on the same
-design files. The release bars were not run, because items are open. The
+Both configurations were run whole with ``signoff run`` on the third
+drawing of the core. The release bars were not run, because items are open. The
 verdicts are listed below.
 
 =======================  ===============  ==================================================
@@ -567,7 +566,8 @@ signoff/lna_core.toml    SIGNOFF PASS     DRC (KLayout deck and Magic's full rul
 signoff/lna.toml         SIGNOFF OPEN     32 of 33 spec items at five corners with
                                           lna_core extracted, with the mismatch run of
                                           20 samples (package_k missed), both goals, and
-                                          3 of 4 faults (bypass_open_kick not caught)
+                                          3 of 5 faults (bypass_open_kick and
+                                          divider_resistor_shorted_k40 not caught)
 =======================  ===============  ==================================================
 
 SIGNOFF OPEN is not a sign-off. The run of signoff/lna.toml leaves the
@@ -581,11 +581,11 @@ following open, each listed in signoff/pending:
   stable (kick ratio 9.3e-5 to 1.2e-4 over the five corners), so the kick
   row has no ringing to catch. The same slip fails s21 (8.61 dB at
   ss_105C_1v62) under bypass_open_s21.
-* divider_resistor_shorted_k40. This fault entry was added to
-  signoff/lna.toml after the run and has not yet been run by a whole
-  ``signoff run``. The extraction holds capacitance only and shows Cdiv as
-  a ground on vcas, so k_factor_40g is not expected to catch it. LVS of
-  lna_core catches the slip (divider_resistor_shorted above).
+* divider_resistor_shorted_k40. With the divider's series resistor
+  shorted, the extraction, which holds capacitance only, shows Cdiv as a
+  ground on vcas, and K from 10 to 40 GHz rises to 9.36 to 17.04 over the
+  five corners, so k_factor_40g does not catch the slip. LVS of lna_core
+  catches it (divider_resistor_shorted above).
 
 Every row of the specification is met in that run, and so is every design
 row except package_k. Of the planted faults, the exchanged core pins and

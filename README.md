@@ -72,8 +72,8 @@ vss, on the output edge, for C2 and Cret. Each ground pin needs a bond of
 
 ## 2. Results
 
-The figures are from one `signoff run signoff/lna.toml`, made on the design
-of commit db42f8d, with lna_core extracted from its layout (capacitance
+The figures are from `signoff run signoff/lna.toml` on the third drawing
+of the core, with lna_core extracted from its layout (capacitance
 only) and cgm_bias on its schematic. Corners are the four locked ones and
 ss_n40C_1v62_low (slow transistors, low passives), the worst crossing for
 IIP3. The model rows are marked (model), with the model's parameters taken
@@ -145,15 +145,17 @@ four locked corners (worst 11.74 dB at ss_105C_1v62) and both of its
 layout faults, and ends in SIGNOFF PASS.
 
 `signoff run signoff/lna.toml` passes 32 of its 33 spec items, with
-package_k missed, and both goals. It catches three of its four faults: the
+package_k missed, and both goals. It catches three of its five faults: the
 exchanged core pins by s21, the open cascode bypass by s21 (8.61 dB at
 ss_105C_1v62) and the grounded drain coil by model_s21. The open bypass
 leaves the amplifier stable (kick ratio 9.3e-5 to 1.2e-4), so the kick row
-does not catch it, and that fault entry stands in signoff/pending. The
-entry divider_resistor_shorted_k40 was added to signoff/lna.toml after
-this run and has not been run by a whole `signoff run`, and it stands in
-signoff/pending as well. The run therefore ends in SIGNOFF OPEN, which is
-not a sign-off. The datasheet (doc/datasheet.rst) gives every figure with
+does not catch it, and that fault entry stands in signoff/pending. With
+the divider's series resistor shorted, the capacitance-only extraction
+shows Cdiv as a ground on vcas and raises K from 10 to 40 GHz to 9.36 or
+more, so k_factor_40g does not catch that slip either. That entry,
+divider_resistor_shorted_k40, stands in signoff/pending, and LVS of the
+drawn core catches the same slip. The run therefore ends in SIGNOFF OPEN,
+which is not a sign-off. The datasheet (doc/datasheet.rst) gives every figure with
 its run, the model's parameters at each corner and the typical curves.
 
 ## 3. Tools
