@@ -26,7 +26,7 @@ xrcbb1 vcas_b vcas   vss_in sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrcbb2 vcas_b vcas   vss_in sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * output tap
-* C1 in series with C2 tunes 2 nH to 2.47 GHz on the extracted core, loaded
+* C1 in series with C2 tunes 2 nH to about 2.45 GHz on the extracted core, loaded
 * Q near 3, and maps 50 ohm to about 150 ohm at the drain. Each unit names
 * its top plate first, so C1's bottom plate sits on the tap and C2's on vss.
 xc1a drain tap sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45
