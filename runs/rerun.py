@@ -470,6 +470,11 @@ def gate_resistance(device, level):
     return island_path(device, level)[1] / ISLANDS + wiring_resistance(device, level)
 
 
+def joined_lines(cells):
+    # continuation lines folded into the line they continue
+    return re.sub(r"\n[ \t]*\+", " ", cells).split("\n")
+
+
 def subcircuits(lines):
     blocks, start = [], None
     for index, line in enumerate(lines):
@@ -515,7 +520,7 @@ def bypass_fingers(cells, expected=BYPASS_FINGERS):
     # Every finger with drain and source on vss_in is taken for the bypass,
     # except the dummies, whose gates are on vss_in too. The bypass's gates
     # sit on nets of their own, so a finger on a device's gate net has moved.
-    lines = re.sub(r"\n[ \t]*\+", " ", cells).split("\n")
+    lines = joined_lines(cells)
     found = [finger for finger in nfet_fingers(lines)
              if finger.drain == finger.source == BYPASS_RETURN and finger.gate != BYPASS_RETURN]
     taken = {net for device in (M1, M2) for net in (device.gate, gates_net(device))}
@@ -542,7 +547,7 @@ def divider_bypass(cells, gate=M2.gate):
     # The divider's MIM units (one plate on vss_in) are found by structure:
     # each must reach the cascode gate through one poly resistor, Rdiv, or
     # sit on it directly, which the record must then say.
-    lines = re.sub(r"\n[ \t]*\+", " ", cells).split("\n")
+    lines = joined_lines(cells)
     units, resistors = [], []
     for subckt, start, end in subcircuits(lines):
         for index in range(start + 1, end):
@@ -573,7 +578,7 @@ def divider_bypass(cells, gate=M2.gate):
 
 
 def with_gate_series(cells, device, resistance, inductance=0.0, fingers=FINGERS):
-    lines = re.sub(r"\n[ \t]*\+", " ", cells).split("\n")
+    lines = joined_lines(cells)
     found = finger_lines(lines, device)
     count = sum(finger.count for finger in found)
     if round(count) != fingers:
