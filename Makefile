@@ -91,8 +91,9 @@ sweep:
 crossings: layout
 	$(PYTHON) crossings/run_crossings.py
 
+# CI_MINUTES, the wall time of one clean-clone .ci/run, goes into the record.
 cputime: layout
-	$(PYTHON) runs/bench_cpu.py
+	$(PYTHON) runs/bench_cpu.py $(if $(CI_MINUTES),--ci-minutes $(CI_MINUTES))
 
 gate-path: layout
 	$(PYTHON) runs/gate_path.py

@@ -2,6 +2,7 @@
 # bench_cpu.py : CPU time of each bench over the sign-off corners
 # ----------------------------------------------------------------------------
 
+import argparse
 import resource
 import subprocess
 import sys
@@ -13,6 +14,12 @@ ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lna.toml"
 RECORD = ROOT / "runs" / "bench_cpu.md"
 
+# core seconds for the lna configuration's small-signal, start-up and model
+# benches, and CI minutes on 8 cores before the 5 GHz variant (the
+# architecture, section 8)
+BUDGET_SECONDS = 2400
+BUDGET_MINUTES = 15
+
 
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -21,15 +28,22 @@ def children_cpu():
 
 def measure(bench, samples):
     before, start = children_cpu(), time.monotonic()
-    run = subprocess.run(["signoff", "sim", CONFIG, bench, "--samples", str(samples),
-                          "--out", f"build/cpu/{bench}_{samples}"],
+    out = f"build/cpu/{bench}_{samples}"
+    run = subprocess.run(["signoff", "sim", CONFIG, bench, "--samples", str(samples), "--out", out],
                          cwd=ROOT, capture_output=True, text=True)
-    if run.returncode != 0:
-        sys.exit(f"{bench}: signoff sim failed\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+
+    # signoff sim exits 1 whenever a row misses somewhere, and rows are not
+    # judged here, so only the presence of its results is checked.
+    if not (ROOT / out / "spec" / "values.csv").is_file():
+        sys.exit(f"{bench}: signoff sim left no {out}/spec/values.csv\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     return children_cpu() - before, time.monotonic() - start
 
 
 def main():
+    parser = argparse.ArgumentParser(description="CPU time of each bench of the lna configuration.")
+    parser.add_argument("--ci-minutes", type=float,
+                        help="wall time of one .ci/run from a clean clone, measured outside this script")
+    options = parser.parse_args()
     config = tomllib.loads((ROOT / CONFIG).read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     benches = [bench["name"] for bench in config["bench"]]
@@ -46,7 +60,15 @@ def main():
         cpu, wall = measure(bench, samples)
         total += cpu
         lines.append(f"| {bench} | {runs} | {cpu:.1f} | {wall:.1f} |")
-    lines += ["", f"The benches take {total:.0f} CPU seconds in all."]
+    lines += ["", f"The benches take {total:.0f} CPU seconds in all, against the budget of "
+              f"{BUDGET_SECONDS} core seconds that the architecture (section 8) gives the lna configuration's "
+              "small-signal, start-up and model benches. The faults of a whole signoff run are not timed here."]
+    if options.ci_minutes is None:
+        lines += ["", "No CI wall time was given to this run (--ci-minutes)."]
+    else:
+        lines += ["", f"One `.ci/run` from a clean clone with an empty HOME took {options.ci_minutes:.1f} minutes "
+                  f"on 8 cores, timed outside this script and given as --ci-minutes, against the architecture's "
+                  f"{BUDGET_MINUTES} minutes before the 5 GHz variant."]
     RECORD.write_text("\n".join(lines) + "\n")
     print(RECORD.read_text())
 
