@@ -15,8 +15,12 @@ mirror and a res_high_po choke, and a res_high_po divider holds the
 cascode gate. The source impedance follows the compromise match of
 J. S. Fairbanks and L. E. Larson, "A 5 GHz Low-Power, High-Linearity
 Low-Noise Amplifier in a Digital 0.35 um CMOS Process" (sections II-A and
-II-D). It sits at 50 ohm, where SFDR is within 0.7 dB of its best while the
-amplifier stays unconditionally stable.
+II-D). It sits at 50 ohm, where the amplifier is unconditionally stable.
+On the design note's source sweep, which retunes the gate coil at each
+point, SFDR at 50 ohm is within 0.7 dB of the sweep's best. With the coils
+fixed, SFDR at rfin is not within 0.7 dB of its best. It rises away from
+50 ohm toward low, capacitive source impedances, and 50 ohm lies close to
+the least noise figure.
 
 The core is drawn in Magic from the kit's device generators. The three
 coils sit outside the core, and the constant-gm reference is delivered as
@@ -35,7 +39,8 @@ corner serves chip simulations.
   more to 10 GHz, 4.7 or more from 10 to 40 GHz)
 * in a package with 1 nH bonds, K of 1.014 or more at four corners with
   0.1 nH on each ground pin, but 0.885 with 0.2 nH (section 6.4)
-* 10.9 mW from 1.8 V, 1.62 to 1.98 V, -40 to 105 C
+* 10.9 mW at typical (1.8 V, 27 C), on a 1.62 to 1.98 V rail from -40 to
+  105 C
 * settles within 1.6 us of the supply reaching 90 %
 * core of 227.2 x 244.0 um, clean in DRC and LVS
 * real-number model for Verilator, within 0.012 dB of the transistors' S21
@@ -312,9 +317,11 @@ The drawn core (``make layout-plot``).
 6.1 Coils
 ~~~~~~~~~
 
-The core needs three coils, each with a Q of 8 or more at 2.44 GHz. The
-figures were designed with a lumped coil whose series resistance is held
-at its 2.44 GHz value. Wiring from the core's pins to the coils adds
+The core needs three coils, each with a Q of 8 at 2.44 GHz. A higher Q
+raises the gain but takes resistance out of the input match, and coils of
+a much higher Q, such as off-chip parts, fail the S11 row at ff_n40C_1v98.
+The figures were designed with a lumped coil whose series resistance is
+held at its 2.44 GHz value. Wiring from the core's pins to the coils adds
 capacitance to ground, and the estimates of circuit/lna.spice already hold
 20 fF at rfac and 30 fF at deg and drain. The coils are listed below.
 
@@ -353,10 +360,12 @@ Coupling of Lg to Ld costs the most. It lowers S21 by 1.4 dB at typical
 and K below 10 GHz to 1.21 at ff_n40C_1v98, so Ld should be placed away
 from Lg. Coupling of Lg to Ls lowers S21 by about 0.4 dB and improves the
 band's S11, and K below 10 GHz stays near its uncoupled value. Coupling of
-the other sign (one coil wound the other way) was not run. The extra
-capacitance that each coil pin takes (runs/coil_margin.md) was measured on
-the first drawing, with Lg at 6 nH and Ls at 0.41 nH, and was not run
-again since.
+the other sign (one coil wound the other way) fails the S11 row, and then
+K, at a much smaller k than the table shows, so Ld must be placed where its
+coupling to Lg is negligible, or wound so that any coupling has the sign of
+the table. The extra capacitance that each coil pin takes
+(runs/coil_margin.md) was measured on the first drawing, with Lg at 6 nH
+and Ls at 0.41 nH, and was not run again since.
 
 6.2 Supply and bypass
 ~~~~~~~~~~~~~~~~~~~~~
@@ -394,7 +403,9 @@ The specification bounds supply power at typical only, where it is
 10.92 mW. Over the nine crossings of passives, supply and temperature
 that ``make crossings`` runs (runs/crossings.md) it ranges from 7.08 mW at
 ff_n40C_1v62_high to 14.13 mW at ss_105C_1v62_low, where low resistors
-raise the reference.
+raise the reference. Those crossings leave out low resistors at 105 C and
+1.98 V, where the supply power is higher, so 14.13 mW is not the maximum
+over the operating range.
 
 6.4 Package and grounds
 ~~~~~~~~~~~~~~~~~~~~~~~

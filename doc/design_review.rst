@@ -672,3 +672,9 @@ The runs of the third pass found the cases below.
        the sweep's worst point.
      - The drift bench's figure mr1_margin_worst_mv, printed but not
        judged.
+   * - U4
+     - Four statements of the datasheet claimed more than the circuit holds,
+       on supply power, SFDR at 50 ohm, coil Q and the sign of coil coupling.
+     - minor
+     - The datasheet states each limit.
+     - Datasheet sections 1, 2 and 6.
