@@ -9,10 +9,9 @@ replica mirror and a res_high_po choke. It runs from the 1.8 V rail
 2.484 GHz. Its source impedance follows the compromise match of
 J. S. Fairbanks and L. E. Larson, "A 5 GHz Low-Power, High-Linearity
 Low-Noise Amplifier in a Digital 0.35 um CMOS Process" (sections II-A and
-II-D). It sits at 50 ohm, where the amplifier is unconditionally stable
-and the noise figure is close to its least. SFDR at 50 ohm is within 0.7 dB
-of its best on the design note's source sweep, which retunes the gate coil
-at each point, but not with the coils fixed (datasheet, section 1).
+II-D). It sits at 50 ohm, where the amplifier is unconditionally stable.
+Section 1 of the datasheet says how SFDR and the noise figure vary around
+that point.
 
 On a machine with the tools of section 3, two commands install the Python
 packages and run the tests and the whole sign-off, as CI does:
