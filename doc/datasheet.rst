@@ -17,10 +17,11 @@ J. S. Fairbanks and L. E. Larson, "A 5 GHz Low-Power, High-Linearity
 Low-Noise Amplifier in a Digital 0.35 um CMOS Process" (sections II-A and
 II-D). It sits at 50 ohm, where the amplifier is unconditionally stable.
 On the design note's source sweep, which retunes the gate coil at each
-point, SFDR at 50 ohm is within 0.7 dB of the sweep's best. With the coils
-fixed, SFDR at rfin is not within 0.7 dB of its best. It rises away from
-50 ohm toward low, capacitive source impedances, and 50 ohm lies close to
-the least noise figure.
+point, SFDR at 50 ohm was within 0.7 dB of the sweep's best on the first
+drawing, but it is not on the present one, where SFDR rises toward low
+source resistance. With the coils fixed, SFDR at rfin is not within
+0.7 dB of its best. It rises away from 50 ohm toward low, capacitive
+source impedances, and 50 ohm lies close to the least noise figure.
 
 The core is drawn in Magic from the kit's device generators. The three
 coils sit outside the core, and the constant-gm reference is delivered as

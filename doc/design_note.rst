@@ -165,7 +165,10 @@ changed in a copy. The sweep runs on the schematic of the core, as tuned
 for its extraction, because the sweep's decks are plain ngspice decks that
 do not read the extracted netlist. The sweep and the figures of this section
 were made on the first drawing of the core, with Lg at 6 nH and Ls at
-0.41 nH, and were not run again on the second.
+0.41 nH, and were not run again since. On the present drawing 50 + j0 is
+no longer within 0.7 dB of the grid's best, which has moved to low source
+resistance, and ``make sweep`` stops on the present netlist, whose gate
+coil takes the parameter lg.
 
 .. image:: plots/source_sweep.png
 
@@ -182,15 +185,15 @@ Point (ohm)                       NF (dB)     GT (dB)  IIP3      SFDR (dB)
 200 - j40, highest SFDR           2.47        12.11    +1.8 dBm  66.88
 ================================  ==========  =======  ========  ========
 
-SFDR varies by less than 1 dB over the whole grid (66.13 to 66.88 dB) and
-rises slowly with R, so it does not peak near 50 ohm in this design.
-Rollett K is 8.8 or more at every point, so stability does not bind
-either. The point 50 + j0 is kept. It lies within 0.7 dB of the highest
-SFDR on the grid, holds the gain within 0.6 dB of its peak and the noise
-figure within 0.5 dB of its minimum, and keeps the input matched (S11 of
--11.3 dB or lower at every corner on the third drawing's extraction). Reaching the
-grid's SFDR peak at 200 - j40 ohm would cost 2.6 dB of gain and a 4:1
-input match.
+On the first drawing SFDR varied by less than 1 dB over the whole grid
+(66.13 to 66.88 dB) and rose slowly with R, so it did not peak near
+50 ohm. Rollett K was 8.8 or more at every point, so stability did not
+bind either. The point 50 + j0 was kept. On that grid it lay within 0.7 dB
+of the highest SFDR and held the gain within 0.6 dB of its peak and the
+noise figure within 0.5 dB of its minimum, and it keeps the input matched
+(S11 of -11.3 dB or lower at every corner on the third drawing's
+extraction). Reaching that grid's SFDR peak at 200 - j40 ohm would have
+cost 2.6 dB of gain and a 4:1 input match.
 
 4. Layout
 ---------

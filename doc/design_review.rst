@@ -678,3 +678,9 @@ The runs of the third pass found the cases below.
      - minor
      - The datasheet states each limit.
      - Datasheet sections 1, 2 and 6.
+   * - U5
+     - SFDR at 50 ohm lay within 0.7 dB of the retuned sweep's best on the
+       first drawing only. The sweep stops on the present netlist.
+     - minor
+     - Datasheet and design note scope it to that drawing.
+     - None. make sweep is outside CI.

@@ -185,7 +185,7 @@ The project needs:
 | `make layout-plot` | draws doc/plots/lna_core_layout.png from that GDS |
 | `make check` | runs the pytest suite and the model's testbench, draws the core, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
 | `make model` | builds the model's testbench in Verilator, runs it, and checks that a missing or bad parameter file stops it |
-| `make sweep` | source-impedance sweep at typical on the schematic, writes doc/source_sweep.csv and doc/plots/source_sweep.png |
+| `make sweep` | source-impedance sweep at typical on the schematic, which wrote doc/source_sweep.csv and doc/plots/source_sweep.png on the first drawing; it stops on the present netlist, whose gate coil takes the parameter lg |
 | `make crossings` | every bench at the crossings of process, passives, supply and temperature, writes runs/crossings.md |
 | `make gate-path` | sparam to 40 GHz at the four locked corners, and kick at tt_027C_1v80 and ff_n40C_1v98, with an estimated loop inductance and M2's gate resistance between vcas and M2's gates, writes runs/gate_path.md |
 | `make gate-resistance` | sparam and noise at the four locked corners with the gate resistance of M1 and M2, estimated from the drawn gate path, in a copy of the extracted netlist, writes runs/gate_resistance.md |
